@@ -1,0 +1,100 @@
+# tests/run.tcl -- run every tests/test_*.tcl (or the ones named), each in its
+# own tclsh, as many at a time as there are cores (RASTAB_JOBS or nproc; the
+# files use separate build directories), print each file's result lines in
+# order with its time, write the fault report, and end with
+#   N passed, N failed[, N skipped]
+# Exit status is non-zero when a test failed.
+set here [file dirname [file normalize [info script]]]
+set files [lsort [glob -directory $here test_*.tcl]]
+if {[llength $argv]} {
+    set files [lmap a $argv { file normalize $a }]
+}
+set jobs [expr {[info exists ::env(RASTAB_JOBS)] && [string is integer -strict $::env(RASTAB_JOBS)] ? $::env(RASTAB_JOBS) : 0}]
+if {$jobs <= 0 && [catch {exec nproc} jobs]} { set jobs 2 }
+set t0 [clock seconds]
+
+# start file i; its output is gathered in out($i), its end noted in rc($i)
+proc start {i} {
+    global files out started
+    set fh [open "|[list [info nameofexecutable] [lindex $files $i]] 2>@1" r]
+    fconfigure $fh -blocking 0
+    set out($i) ""
+    set started($i) [clock milliseconds]
+    fileevent $fh readable [list gather $fh $i]
+}
+proc gather {fh i} {
+    global out rc took started
+    append out($i) [read $fh]
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set st [catch {close $fh} msg opts]
+    set rc($i) [expr {$st && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 0}]
+    set took($i) [expr {([clock milliseconds] - $started($i)) / 1000.0}]
+    incr ::finished
+}
+
+set pass 0; set fail 0; set skip 0
+# the fault report: every planted-fault test, whether its check caught the
+# fault, and what the check printed (the "|" lines the test wrote before it)
+set faults {}
+proc report {i} {
+    global files out rc took pass fail skip faults
+    set f [lindex $files $i]
+    set name [file rootname [file tail $f]]
+    puts "== $name"
+    set seen 0
+    set said {}
+    foreach line [split $out($i) \n] {
+        if {[regexp {^(PASS|FAIL|SKIP) (\S+)} $line -> kind tname]} {
+            incr seen
+            switch $kind { PASS { incr pass } FAIL { incr fail } SKIP { incr skip } }
+            puts "  $line"
+            if {[string match *fault* $tname] || [string match *catch* $tname]} { lappend faults [list $name $tname $kind $said] }
+            set said {}
+        } elseif {[string trim $line] ne ""} {
+            puts "  | $line"
+            lappend said [string trim $line]
+        }
+    }
+    if {$rc($i)} {
+        puts "  FAIL $name: the test file exited with status $rc($i)"
+        incr fail
+    } elseif {$seen == 0} {
+        puts "  FAIL $name: no test result"
+        incr fail
+    }
+    puts [format "  (%s: %.0f s)" $name $took($i)]
+    flush stdout
+}
+
+set finished 0
+set next 0
+set shown 0
+set n [llength $files]
+while {$shown < $n} {
+    while {$next < $n && $next - $finished < $jobs} { start $next; incr next }
+    vwait finished
+    # print every finished file at the head of the order
+    while {$shown < $n && [info exists rc($shown)]} { report $shown; incr shown }
+}
+
+# the fault report (build/tests/fault_report.md)
+set b [expr {[info exists ::env(RASTAB_BUILD)] ? $::env(RASTAB_BUILD) : [file join $here .. build]}]
+file mkdir [file join $b tests]
+set fr [file join $b tests fault_report.md]
+set fh [open $fr w]
+puts $fh "# Planted faults\n\nEach fault is applied to a copy in build/faults, never to the sources. Caught = the test passed.\n"
+puts $fh "| test file | fault test | caught | what the check printed |\n|---|---|---|---|"
+set caught 0
+foreach f $faults {
+    lassign $f file tname kind said
+    if {$kind eq "PASS"} { incr caught }
+    puts $fh "| $file | $tname | [dict get {PASS yes FAIL NO SKIP skipped} $kind] | [string map {| /} [join $said {; }]] |"
+}
+close $fh
+puts "fault report: [llength $faults] planted faults, $caught caught ($fr)"
+puts [format "total time %d s" [expr {[clock seconds] - $t0}]]
+set line "$pass passed, $fail failed"
+if {$skip} { append line ", $skip skipped" }
+puts $line
+exit [expr {$fail ? 1 : 0}]

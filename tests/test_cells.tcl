@@ -1,0 +1,44 @@
+# The three cells at tt/27 C (milestone 1):
+# - each resolves to complementary rails within half a clock period for both
+#   signs of a 10 ps skew, Q following the sign (R released first: Q = 1);
+# - the mismatch-free balance skew of each symmetric cell is within 10 fs of 0;
+# - both checks fail on planted faults (built in build/faults, never in cells/).
+source [file join [file dirname [info script]] testlib.tcl]
+source [file join $tl_root checks cell_checks.tcl]
+source [file join $tl_root checks faults.tcl]
+
+set S [spec::load]
+set cells [dict keys [dict get $S cells]]
+
+set res [cellcheck::resolve $S $cells]
+foreach c $cells {
+    test resolve_$c {
+        set r [dict get $res $c]
+        puts "  $c: [dict get $r msg]"
+        if {![dict get $r ok]} { return [dict get $r msg] }
+    }
+}
+
+set bal [cellcheck::nominal_balance $S $cells]
+foreach c $cells {
+    test nominal_balance_$c {
+        set r [dict get $bal $c]
+        puts "  $c: [dict get $r msg]"
+        if {![dict get $r ok]} { return [dict get $r msg] }
+    }
+}
+
+# Planted faults: the checks above must catch them.
+test fault_nor_pulldown_doubled_breaks_balance {
+    set F [faults::resize $S nor XNA2 2]
+    set r [dict get [cellcheck::nominal_balance $F nor] nor]
+    puts "  nor with XNA2 doubled: [dict get $r msg]"
+    if {[dict get $r ok]} { return "balance check passed a NOR with one pull-down doubled" }
+}
+test fault_swapped_outputs_break_resolve {
+    set F [faults::swap_outputs $S nand]
+    set r [dict get [cellcheck::resolve $F nand] nand]
+    puts "  nand with Q/QN swapped: [dict get $r msg]"
+    if {[dict get $r ok]} { return "resolve check passed a NAND with Q and QN swapped" }
+}
+done

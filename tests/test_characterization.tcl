@@ -1,0 +1,181 @@
+# Characterization benches (issue 3): the methods, and the CI short form's results
+# (build/results/ci, made by `make characterize` before the tests run).
+source [file join [file dirname [info script]] testlib.tcl]
+source [file join $tl_root bench characterize.tcl]
+
+set S [spec::load]
+set dir [ng::build_dir tests char]
+
+# --- balance search: seeds and time step ------------------------------------
+# Three decks of 4 mismatched NOR copies: seed 1, seed 2, seed 1 again; and
+# seed 1 with the largest time step halved.
+set decks [list \
+    [bal::search_deck $S nor $dir seed1 count 4 mismatch 1 seed 1] \
+    [bal::search_deck $S nor $dir seed2 count 4 mismatch 1 seed 2] \
+    [bal::search_deck $S nor $dir seed1again count 4 mismatch 1 seed 1] \
+    [bal::search_deck $S nor $dir seed1half count 4 mismatch 1 seed 1 maxstep 1e-12]]
+set pts {}
+foreach d $decks r [ng::run_many $decks {lo hi lo_out hi_out unres undec} 0 "seed decks"] {
+    lappend pts [lmap p [bal::balance_points $S nor $r] { dict get $p time }]
+}
+lassign $pts p1 p2 p1b p1h
+puts "  seed 1: [lmap x $p1 {format %.3f [expr {$x*1e12}]}] ps; seed 2: [lmap x $p2 {format %.3f [expr {$x*1e12}]}] ps"
+
+test same_seed_same_balance {
+    if {$p1 ne $p1b} { return "seed 1 twice gave $p1 and $p1b" }
+}
+test different_seeds_differ {
+    foreach a $p1 b $p2 {
+        if {abs($a - $b) <= 10e-15} { return "seeds 1 and 2 gave the same balance point [expr {$a*1e12}] ps" }
+    }
+    if {[llength [lsort -unique -real $p1]] != [llength $p1]} { return "copies of one seed share a balance point: $p1" }
+}
+test halving_time_step_moves_balance_within_resolution {
+    foreach a $p1 b $p1h {
+        if {abs($a - $b) > 10e-15 + 1e-18} {
+            return [format "2 ps step: %.4f ps, 1 ps step: %.4f ps" [expr {$a*1e12}] [expr {$b*1e12}]]
+        }
+    }
+}
+test mismatch_check_catches_nominal_section {
+    # planted fault: the same search without mismatch must be flagged
+    set d [bal::search_deck $S nor $dir nomm count 4 mismatch 0 seed 1]
+    set r [ng::run $d {lo hi lo_out hi_out unres undec}]
+    set k [lmap p [bal::balance_points $S nor $r] { dict get $p knob }]
+    set why [char::mc_ran [list $d] $k tt]
+    puts "  without mismatch: $why"
+    if {$why eq ""} { return "the Monte Carlo check accepted a deck without the _mm section" }
+    # and it accepts a real one
+    set why [char::mc_ran [lrange $decks 0 0] $p1 tt]
+    if {$why ne ""} { return "the Monte Carlo check refused a real run: $why" }
+}
+
+# --- noise: transient sources against .noise --------------------------------
+# The cell at rest: the per-device sources, sized from each device's density
+# alone, against the whole cell's .noise, both through the same 3 GHz filter.
+foreach c [dict keys [dict get $S cells]] {
+    test static_noise_matches_dot_noise_$c {
+        set ref [noise::static_reference $S $c tt 27 tests]
+        set prof [noise::static_profile $S $c tt 27 100e-9 tests]
+        set d [noise::static_tran_deck $S $c $dir ${c}_static tt 27 $prof 11]
+        set r [ng::run $d rms]
+        set ratio [expr {[dict get $r rms] / $ref}]
+        puts [format "  %s at rest, through %.0f GHz: .noise %.4f mV rms, transient (%d device sources) %.4f mV rms, ratio %.3f" $c \
+            [expr {$::noise::fcheck / 1e9}] [expr {$ref * 1e3}] [llength [dict get $prof devs]] [expr {[dict get $r rms] * 1e3}] $ratio]
+        if {abs($ratio - 1) > 0.10} { return "transient/.noise = $ratio, not within 10 %" }
+    }
+}
+test static_noise_check_catches_wrong_sizing {
+    # planted fault: every density doubled (the sources sqrt 2 too large, as
+    # with ts where 2 ts belongs)
+    set ref [noise::static_reference $S nor tt 27 tests]
+    set prof [noise::scaled [noise::static_profile $S nor tt 27 100e-9 tests] 2.0]
+    set d [noise::static_tran_deck $S nor $dir nor_static_bad tt 27 $prof 11]
+    set r [ng::run $d rms]
+    set ratio [expr {[dict get $r rms] / $ref}]
+    puts [format "  nor at rest, densities doubled: ratio %.3f" $ratio]
+    if {abs($ratio - 1) <= 0.10} { return "sources sqrt 2 too large passed (ratio $ratio)" }
+}
+
+# --- noisy runs: reproducible, uncorrelated cycles ----------------------------
+# the StrongARM at its balance point (0: the mismatch-free cell is symmetric)
+set profb [noise::profile $S sa tt 27 0 $nskew::lead $nskew::tjudge tests]
+set d1 [nskew::deck $S sa $dir lag_a [lrepeat 6 0] $profb 24 5 tt 27]
+set d2 [nskew::deck $S sa $dir lag_b [lrepeat 6 0] $profb 24 5 tt 27]
+lassign [ng::run_many [list $d1 $d2] {ones undec} 0 "noisy decks"] ra rb
+test noisy_run_reproducible {
+    if {[dict get $ra ones] ne [dict get $rb ones]} { return "same seed: [dict get $ra ones] vs [dict get $rb ones]" }
+}
+test successive_outcomes_uncorrelated {
+    set l [nskew::lag1 $ra 24]
+    puts [format "  sa at balance: P(Q=1) per copy %s of 24, lag-1 correlation %.3f" [lrange [dict get $ra ones] 0 5] $l]
+    if {abs($l) > 0.25} { return "lag-1 correlation $l" }
+    set tot [tcl::mathop::+ {*}[lrange [dict get $ra ones] 0 5]]
+    if {$tot < 24 || $tot > 120} { return "at the balance point $tot of 144 outcomes were Q = 1" }
+}
+test correlation_check_catches_short_rest {
+    # planted fault: a 1.6 GHz clock (0.26 ns of rest, judged 0.4 ns after release)
+    # leaves the StrongARM partly precharged
+    set F $S
+    dict set F clock freq value 1.6e9
+    set keep $nskew::tjudge
+    set nskew::tjudge 0.4e-9
+    set proff [noise::profile $F sa tt 27 0 $nskew::lead $nskew::tjudge tests_fast]
+    set d [nskew::deck $F sa $dir lag_fast [lrepeat 6 0] $proff 24 5 tt 27]
+    set nskew::tjudge $keep
+    set r [ng::run $d {ones undec}]
+    set l [nskew::lag1 $r 24]
+    puts [format "  sa at 1.6 GHz: lag-1 correlation %.3f" $l]
+    if {abs($l) <= 0.25} { return "short rest not caught (lag-1 $l)" }
+}
+
+# --- the CI short form's results --------------------------------------------
+set rdir [char::result_dir ci]
+foreach ct [spec::corner_list $S ci] {
+    lassign $ct corner temp
+    foreach c [dict keys [dict get $S cells]] {
+        test results_${c}_${corner}_$temp {
+            set f [file join $rdir ${c}_${corner}_$temp.tcl]
+            if {![file readable $f]} { return "missing $f (make characterize)" }
+            set fh [open $f]; set r [read $fh]; close $fh
+            foreach k {Sigma sigma_n mnr mean shapiro_p} {
+                if {![string is double -strict [dict get $r $k]]} { return "$k is not a number" }
+            }
+            if {[dict get $r samples] < 40} { return "only [dict get $r samples] samples" }
+            if {[dict get $r Sigma] <= 0 || [dict get $r sigma_n] <= 0} { return "non-positive spread" }
+            if {abs([dict get $r mnr] - [dict get $r Sigma] / [dict get $r sigma_n]) > 1e-9 * [dict get $r mnr]} {
+                return "MNR is not Sigma / sigma_n"
+            }
+            if {!([dict get $r Sigma_lo] < [dict get $r Sigma] && [dict get $r Sigma] < [dict get $r Sigma_hi])} {
+                return "Sigma outside its own interval"
+            }
+            # the samples file holds what the figures say
+            set fh [open [dict get $r mc_file]]; set xs [split [string trim [read $fh]] \n]; close $fh
+            set m [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+            if {abs($m - [dict get $r mean]) > 1e-6 * [dict get $r Sigma]} { return "mean does not match the samples" }
+        }
+    }
+}
+# --- the measurements against the linear-response prediction ------------------
+# (bench/sensitivity.tcl, run beside the bank topology's characterization at
+# tt/27 C): the Monte Carlo spread and the probit noise skew each within their
+# own 95 % interval, widened by 15 % for what a linear model leaves out.
+set top [dict get $S bank topology]
+set ftop [file join $rdir ${top}_tt_27.tcl]
+proc within {x lo hi} { expr {$x >= $lo / 1.15 && $x <= $hi * 1.15} }
+test measurements_match_linear_response {
+    if {![file readable $ftop]} { return "missing $ftop (make characterize)" }
+    set fh [open $ftop]; set r [read $fh]; close $fh
+    if {![dict exists $r predicted]} { return "no linear-response prediction in $ftop" }
+    set p [dict get $r predicted]
+    puts [format "  %s tt/27: Sigma %.3f ps (%.3f..%.3f), predicted %.3f ps; sigma_n %.1f fs (%.1f..%.1f), predicted %.1f fs" $top \
+        [expr {[dict get $r Sigma]*1e12}] [expr {[dict get $r Sigma_lo]*1e12}] [expr {[dict get $r Sigma_hi]*1e12}] [expr {[dict get $p Sigma]*1e12}] \
+        [expr {[dict get $r sigma_n]*1e15}] [expr {[dict get $r sigma_n_lo]*1e15}] [expr {[dict get $r sigma_n_hi]*1e15}] [expr {[dict get $p sigma_n]*1e15}]]
+    if {![within [dict get $p Sigma] [dict get $r Sigma_lo] [dict get $r Sigma_hi]]} { return "the Monte Carlo spread does not match the prediction" }
+    if {![within [dict get $p sigma_n] [dict get $r sigma_n_lo] [dict get $r sigma_n_hi]]} { return "the noise skew does not match the prediction" }
+}
+test prediction_check_catches_doubled_noise {
+    # planted fault: the transient sources twice too large (densities x4)
+    if {![file readable $ftop]} { return "missing $ftop (make characterize)" }
+    set fh [open $ftop]; set r [read $fh]; close $fh
+    set nskew::fault_scale 4.0
+    # the CI form's stages, as the characterization runs them
+    set nskew::stages [dict get [char::form ci] stages]
+    set nskew::points [dict get [char::form ci] points]
+    set ns [nskew::measure $S $top tt 27 tests_fault]
+    set nskew::fault_scale 1.0
+    puts [format "  sources doubled: sigma_n %.1f fs (%.1f..%.1f), predicted %.1f fs" [expr {[dict get $ns sigma_t]*1e15}] \
+        [expr {[dict get $ns sigma_lo_t]*1e15}] [expr {[dict get $ns sigma_hi_t]*1e15}] [expr {[dict get $r predicted sigma_n]*1e15}]]
+    if {[within [dict get $r predicted sigma_n] [dict get $ns sigma_lo_t] [dict get $ns sigma_hi_t]]} {
+        return "a noise skew from doubled sources passed against the prediction"
+    }
+}
+test library_cross_check_ran {
+    set x [glob -nocomplain -directory [char::result_dir ci ngspice] *_tt_27.tcl]
+    if {![llength $x]} { return "no libs.tech/ngspice result" }
+    set f [file join [char::result_dir ci ngspice] pairs.tcl]
+    set fh [open $f]; set p [read $fh]; close $fh
+    puts [format "  nfet 1/0.15 pair: combined %.1f mV, ngspice %.1f mV" [expr {[dict get $p combined]*1e3}] [expr {[dict get $p ngspice]*1e3}]]
+    if {[dict get $p combined] <= [dict get $p ngspice]} { return "expected the combined library to carry more mismatch" }
+}
+done
