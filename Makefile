@@ -13,12 +13,16 @@
 #   make entropy      entropy model on the CI results -> build/entropy/ci
 #   make layout       the three cell layouts: Magic DRC, KLayout DRC, LVS, checks,
 #                     R+C extraction -> build/layout, build/results/layout
+#   make drc          the layouts' DRC verdicts (Magic drc(full), KLayout sky130A_mr)
+#   make lvs          the layouts' LVS verdicts (netgen, pins and sizes)
+#   make pex          the R+C extracted cells' balance skew at the CI corners
 #   make bank         the bank laid out whole (bank/bank_build.tcl): DRC, LVS, R+C extraction,
 #                     cells in the array; then the bank benches (current, leakage, start-up,
 #                     energy) on the schematic banks and the extracted one -> build/results/bank_*
 #   make views        the LEF of each cell and of the bank into views/ (committed)
 #   make datasheet    docs/datasheet.md from the results (bench/datasheet.tcl)
 #   make spec-check   every spec row against the measured figures
+#   make unmet        the unmet list from the last `make test` -> docs/unmet.md
 #   make mc-full      all nine corners, 500 samples: docs/characterization.md, docs/entropy.md
 #   make clean        remove build/
 
@@ -31,7 +35,7 @@ T0      := $(shell date +%s)
 export PDK_ROOT ?= /opt/pdk
 export RASTAB_BUILD := $(abspath $(BUILD))
 
-.PHONY: all setup spec hand nominal characterize entropy layout bank views datasheet spec-check mc-full test clean
+.PHONY: all setup spec hand nominal characterize entropy layout drc lvs pex bank views datasheet spec-check unmet mc-full test clean
 
 # everything, then the spec check last (its verdict is the exit status)
 all: hand nominal characterize entropy bank views datasheet
@@ -57,6 +61,9 @@ nominal: spec
 layout: spec
 	$(STAGE) layout $(TCLSH) layout/layout.tcl
 
+drc lvs pex: layout
+	$(TCLSH) layout/signoff.tcl $@
+
 characterize: spec layout
 	$(STAGE) characterize $(TCLSH) bench/characterize.tcl -form ci -view both
 	RASTAB_SPEC=$(BUILD)/layout/spec_extracted.tcl $(STAGE) nominal-extracted $(TCLSH) bench/nominal.tcl -view extracted
@@ -79,6 +86,9 @@ spec-check: entropy bank
 
 datasheet: entropy bank nominal
 	$(STAGE) datasheet $(TCLSH) bench/datasheet.tcl -form ci
+
+unmet:
+	$(TCLSH) checks/unmet.tcl -form ci -write docs/unmet.md
 
 mc-full: spec layout
 	$(STAGE) mc-full $(TCLSH) bench/characterize.tcl -form full

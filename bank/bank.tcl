@@ -1,4 +1,4 @@
-# bank/bank.tcl -- the bank netlist generator (issue 5).
+# bank/bank.tcl -- the bank netlist generator.
 #
 #   bank::netlist S ?topology? ?N?  -> SPICE text of
 #     .subckt rastab_bank_<top>_<N> CLK EN OUT VALID VPWR VGND

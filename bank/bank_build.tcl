@@ -1,5 +1,5 @@
 # bank/bank_build.tcl -- the bank of the spec's topology laid out whole, checked
-# and extracted (issue 7).
+# and extracted.
 #
 #   tclsh bank/bank_build.tcl ?-form ci|full?
 #

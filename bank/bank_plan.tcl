@@ -1,4 +1,4 @@
-# bank/bank_plan.tcl -- floorplan, placement and routing of the bank (issue 7),
+# bank/bank_plan.tcl -- floorplan, placement and routing of the bank,
 # in plain Tcl: the result is a list of instances and shapes that
 # bank/bank_layout.tcl draws in Magic. Nothing here is typed twice: the netlist
 # (nets, XOR tree, clock groups) comes from bank/bank.tcl, the entropy cell's

@@ -1,4 +1,4 @@
-# bench/bank_bench.tcl -- the bank of N cells at transistor level (issue 5):
+# bench/bank_bench.tcl -- the bank of N cells at transistor level:
 # supply current at the spec clock, leakage with enable low, first valid bit
 # after enable, energy per output bit, worst resolution time against the budget.
 #
@@ -87,7 +87,7 @@ proc bankb::deck {S top n corner temp dir {xnet ""} {maxstep 20e-12}} {
         lappend supplies "[string toupper $src] $src 0 $vdd"
         append itot " + i($src)"
     }
-    set L [list [ng::header $S "rastab bank $top N=$n" $corner $temp 1] {*}$body \
+    set L [list [ng::header $S "rastab bank $top N=$n" $corner $temp 1 full] {*}$body \
         {*}$supplies \
         "VCLK clk 0 pulse(0 $vdd [expr {$T / 2}] $edge $edge [expr {$T / 2 - $edge}] $T)" \
         "VEN en 0 pwl(0 0 $ten 0 [expr {$ten + $edge}] $vdd)" \

@@ -1,5 +1,5 @@
 # bench/characterize.tcl -- balance skew, its Monte Carlo spread, noise skew and
-# MNR of the cells, per corner (issue 3).
+# MNR of the cells, per corner.
 #
 #   tclsh bench/characterize.tcl -form ci     CI short form: the spec's CI corners,
 #                                             40 Monte Carlo samples per cell
@@ -9,7 +9,8 @@
 #                                             form), or both views in one pool of runs
 #   tclsh bench/characterize.tcl -one {cell corner temp} ?-form ci? ?-lib combined?
 #                                             one cell at one corner (what the
-#                                             two forms run, one process each)
+#                                             two forms run, one process each);
+#                                             -samples n: n Monte Carlo samples
 #
 # Results: build/results/<form>/<cell>_<corner>_<temp>.tcl (a Tcl dict), written
 # whole at the end of a run (a failed run leaves nothing half-written), and the
@@ -103,8 +104,12 @@ proc char::with_sensitivity {S cell corner temp form lib view} {
     }
 }
 
+namespace eval char { variable samples 0 }
 proc char::one {S cell corner temp form {lib combined} {view schematic}} {
+    variable samples
     set f [form $form]
+    # -samples n: fewer Monte Carlo samples than the form's (planted-fault runs)
+    if {$samples > 0} { dict set f samples $samples }
     set tag [tag $form $lib $view]
     if {$lib ne [dict get $S models lib]} { dict set S models lib $lib }
     set t0 [clock seconds]
@@ -242,8 +247,9 @@ proc char::all {S form {views schematic}} {
 
 if {[info exists argv0] && [file tail $argv0] eq "characterize.tcl"} {
     set S [spec::load]
-    set o [ng::options [dict create form ci lib combined view schematic predict 1] $argv one]
+    set o [ng::options [dict create form ci lib combined view schematic predict 1 samples 0] $argv one]
     set char::predict [dict get $o predict]
+    set char::samples [dict get $o samples]
     if {[dict exists $o one]} {
         lassign [dict get $o one] c corner temp
         if {![dict exists $S cells $c]} { ng::die "no cell '$c' in the spec" }

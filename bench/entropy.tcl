@@ -1,5 +1,5 @@
 # bench/entropy.tcl -- run the entropy model (model/entropy.py) on a form's
-# characterization results and report it (issue 4).
+# characterization results and report it.
 #
 #   tclsh bench/entropy.tcl -form ci      build/entropy/ci/entropy.txt (read by the spec check)
 #   tclsh bench/entropy.tcl -form full    the same for the full form, and docs/entropy.md with

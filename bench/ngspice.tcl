@@ -40,15 +40,38 @@ proc ng::build_dir {args} {
     return $d
 }
 
-# The model library for a spec, checked once.
-proc ng::lib_file {S} {
+# The model library for a spec: the kit's sky130.lib.spice, checked once. The
+# cell decks use a copy of its sections without the legacy discrete models
+# (corners/*, rescap/*: RF devices, vpp capacitors, SONOS, SRAM cells), which no
+# rastab cell uses and which take most of ngspice's load time; the .param lines
+# and continuous/ model files of each section are the kit's own, by absolute
+# path (build/models/). Bank decks (which hold the kit's standard cells) ask
+# for the full library with kind "full".
+proc ng::lib_file {S {kind continuous}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         die "PDK_ROOT is not set (expected the directory holding sky130A)"
     }
     set lib [dict get $S models lib]
     set f [file join $::env(PDK_ROOT) sky130A libs.tech $lib sky130.lib.spice]
     if {![file readable $f]} { die "sky130 model library not found: $f (check PDK_ROOT)" }
-    return $f
+    if {$kind eq "full"} { return $f }
+    set out [file join [build_dir models] sky130A_${lib}_continuous.lib.spice]
+    if {[file exists $out] && [file mtime $out] >= [file mtime $f]} { return $out }
+    set dir [file dirname $f]
+    set fh [open $f]; set text [read $fh]; close $fh
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.include\s+(\S+)} $line -> inc]} {
+            if {[regexp {^(corners|rescap)/} $inc]} continue
+            set line ".include [file join $dir $inc]"
+        }
+        lappend kept $line
+    }
+    # written under a temporary name, then renamed: a parallel run never reads half a file
+    set tmp $out.[pid]
+    set fh [open $tmp w]; puts $fh [join $kept \n]; close $fh
+    file rename -force $tmp $out
+    return $out
 }
 
 proc ng::check_tools {} {
@@ -61,10 +84,10 @@ proc ng::section {corner mismatch} {
 }
 
 # Common head of every rastab deck: models, temperature, sizes, cell netlists.
-proc ng::header {S title corner temp mismatch} {
+proc ng::header {S title corner temp mismatch {lib continuous}} {
     variable root
     set lines [list "* $title" \
-        ".lib [lib_file $S] [section $corner $mismatch]" \
+        ".lib [lib_file $S $lib] [section $corner $mismatch]" \
         ".temp $temp" \
         [spec::size_params $S]]
     dict for {name c} [dict get $S cells] {

@@ -1,5 +1,5 @@
 # bench/xor_check.tcl -- transistor-level cross-check of the piling-up lemma
-# (ref 000 sect. 3, Eq. 1) on small XOR banks (issue 4).
+# (ref 000 sect. 3, Eq. 1) on small XOR banks.
 #
 # One deck: four mismatched cells (tt_mm, one seed) at tt/27 C feeding a tree of
 # three sky130_fd_sc_hd__xor2_1: the first gate's output (cells 0-1) is the
@@ -22,9 +22,12 @@ source [file join [file dirname [info script]] characterize.tcl]
 
 namespace eval xorc {
     # cell lists of the banks (the first is a sub-tree of the second) and each
-    # cell's skew from its balance point in units of sigma_n
+    # cell's skew from its balance point in units of sigma_n: biased cells
+    # (P(Q=1) 0.04 to 0.95) give XOR outputs far from 1/2 (0.885 for N = 2,
+    # 0.196 for N = 4), where the lemma's product is tested hardest and the
+    # standard error of 480 evaluations is 0.015 and 0.018, under 0.02
     variable banks {{0 1} {0 1 2 3}}
-    variable u {-0.6 0.7 -0.5 0.6}
+    variable u {-1.5 1.6 -1.7 1.5}
     variable mm_seed 3
 }
 

@@ -158,5 +158,5 @@ proc latch::draw {S cell} {
     L::pin VPWR metal1 -0.5 $tap0 0.5 $tap1
     L::pin VGND metal1 -0.5 0 0.5 $ring
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
-        y1 $y1 y2 $y2 y3 $y3]
+        y1 $y1 y2 $y2 y3 $y3 yp $yp]
 }

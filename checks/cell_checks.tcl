@@ -1,9 +1,16 @@
-# checks/cell_checks.tcl -- milestone-1 checks of a lone cell at tt/27 C.
+# checks/cell_checks.tcl -- checks of a lone cell at tt/27 C.
 #
 #   cellcheck::resolve S cells        both signs of a 10 ps skew: complementary
 #                                     rails within half a clock period, Q follows
 #                                     the sign (dt > 0, R released first: Q = 1)
 #   cellcheck::nominal_balance S cells  mismatch-free balance point within 10 fs of 0
+#   cellcheck::cross_check S cells ?opts? the balance point found by the search,
+#                                     checked on its own: released at the point
+#                                     plus and minus three resolutions, each copy
+#                                     resolves to opposite rails, Q = 1 on the
+#                                     plus side (a positive knob makes Q = 1);
+#                                     opts (e.g. mismatch 1 seed 3 count 4) go to
+#                                     both decks, so each copy is the same die
 #
 # Each returns a dict cell -> {ok 0/1 msg text value number}. The decks of all
 # cells run as parallel ngspice processes.
@@ -57,6 +64,50 @@ proc cellcheck::nominal_balance {S cells} {
         set ok [expr {[dict get $p ok] && abs($t) <= $tol}]
         set msg [format "balance %.2f fs (limit %.0f fs) %s" [expr {$t * 1e15}] [expr {$tol * 1e15}] [dict get $p why]]
         dict set out $c [dict create ok $ok msg $msg value $t]
+    }
+    return $out
+}
+
+proc cellcheck::cross_check {S cells {opts {}} {shift 0}} {
+    set vdd [spec::value $S supply vdd]
+    set half [expr {0.5 / [spec::value $S clock freq]}]
+    set tag [expr {[dict size $opts] ? "xcheck_[join [dict values $opts] _]" : "xcheck"}]
+    set decks {}
+    foreach c $cells {
+        lappend decks [bal::search_deck $S $c [workdir $S $tag] ${c}_search {*}$opts]
+    }
+    set found [dict create]
+    foreach c $cells r [ng::run_many $decks {lo hi lo_out hi_out unres undec} 0 "cross-check searches"] {
+        dict set found $c [bal::balance_points $S $c $r]
+    }
+    # shift (knob units, for planted faults): added to every balance point
+    # before it is checked, as if the search had reported it off by that much
+    set decks {}
+    foreach c $cells {
+        set res [dict get [bal::defaults $S $c] res]
+        set pts [lmap p [dict get $found $c] { expr {[dict get $p knob] + $shift} }]
+        foreach sign {1 -1} side {plus minus} {
+            lappend decks [bal::apply_deck $S $c [workdir $S $tag] ${c}_$side \
+                [lmap k $pts { expr {$k + $sign * 3 * $res} }] tjudge $half {*}$opts]
+        }
+    }
+    set out [dict create]
+    set rs [ng::run_many $decks {q qn ok} 0 "cross-check decks"]
+    set i 0
+    foreach c $cells {
+        set rp [bal::trim [lindex $rs $i]]; set rm [bal::trim [lindex $rs [expr {$i + 1}]]]
+        incr i 2
+        set hi [expr {0.9 * $vdd}]; set lo [expr {0.1 * $vdd}]
+        set ok 1; set msgs {}
+        set res [dict get [bal::defaults $S $c] res]
+        foreach p [dict get $found $c] qp [dict get $rp q] qnp [dict get $rp qn] qm [dict get $rm q] qnm [dict get $rm qn] {
+            set good [expr {[dict get $p ok] && $qp > $hi && $qnp < $lo && $qm < $lo && $qnm > $hi}]
+            if {!$good} { set ok 0 }
+            lappend msgs [format "balance %+.3f ps: +3 res Q=%.2f QN=%.2f, -3 res Q=%.2f QN=%.2f V%s" \
+                [expr {[bal::to_time $S $c [expr {[dict get $p knob] + $shift}]] * 1e12}] $qp $qnp $qm $qnm [expr {$good ? "" : " WRONG"}]]
+        }
+        dict set out $c [dict create ok $ok msg [join $msgs {; }] \
+            resolution [format "%.0f fs" [expr {[bal::to_time $S $c $res] * 1e15}]]]
     }
     return $out
 }

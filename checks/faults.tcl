@@ -55,15 +55,19 @@ proc faults::swap_outputs {S cell} {
 # --- layout faults: Magic Tcl drawn after the cell (layout/build_cell.tcl sources
 # the file with the cell's geometry in $geo and the helpers of layout/lib.tcl).
 # Returns the fault file's path.
-proc faults::layout_fault {name} {
+proc faults::layout_fault {name {vars {}}} {
     set body [dict get {
         cut_spacing {
-            # two mcons 0.13 um apart (mcon.2 wants 0.19) on an island of li1/met1
-            set y [dict get $geo y3]
-            L::rect li1 -0.235 [expr {$y - 0.085}] 0.235 [expr {$y + 0.085}]
-            L::rect mcon -0.235 [expr {$y - 0.085}] -0.065 [expr {$y + 0.085}]
-            L::rect mcon 0.065 [expr {$y - 0.085}] 0.235 [expr {$y + 0.085}]
-            L::rect metal1 -0.265 [expr {$y - 0.115}] 0.265 [expr {$y + 0.115}]
+            # two mcons $gap um apart (mcon.2 asks for 0.19 um) on an island of
+            # li1 and met1 1 um above the cell, clean otherwise; the left cut
+            # is fixed, the right one starts $gap to its right
+            set y [expr {[dict get $geo ymax] + 1.0}]
+            set x0 -0.265
+            set x1 [expr {-0.095 + $gap}]
+            L::rect li1 $x0 [expr {$y - 0.085}] [expr {$x1 + 0.17}] [expr {$y + 0.085}]
+            L::rect mcon $x0 [expr {$y - 0.085}] -0.095 [expr {$y + 0.085}]
+            L::rect mcon $x1 [expr {$y - 0.085}] [expr {$x1 + 0.17}] [expr {$y + 0.085}]
+            L::rect metal1 [expr {$x0 - 0.06}] [expr {$y - 0.115}] [expr {$x1 + 0.23}] [expr {$y + 0.115}]
         }
         short_q_qn {
             # a met2 bar from the Q riser to the QN riser
@@ -102,16 +106,26 @@ proc faults::layout_fault {name} {
             L::vwire metal2 -2.75 0.6 [expr {[dict get $geo ymax] - 0.6}] 0.3
             L::hwire metal2 -2.9 2.9 [expr {[dict get $geo ymax] - 0.75}] 0.3
         }
+        missize_p {
+            # the PMOS on the b half's feedback gate of a latch drawn at width
+            # $fault_w um in the layout only (netgen allows 1 %)
+            magic::select cell bp_fb
+            magic::delete
+            L::dev bp_fb p $fault_w [spec::value $S cells $cell sizes l] 0.22 [dict get $geo yp]
+        }
         missize {
             # the NMOS on the b half's feedback gate (latch; StrongARM: latch NMOS)
-            # drawn 3 % narrower in the layout only (netgen allows 1 %)
+            # drawn at width $fault_w um in the layout only (netgen allows 1 %)
             set inst [expr {[dict get $S cells $cell kind] eq "latch" ? "bn_fb" : "bn1_10"}]
-            set w [expr {0.97 * [spec::value $S cells $cell sizes wn]}]
+            set w $fault_w
             set xc [expr {[dict get $S cells $cell kind] eq "latch" ? 0.22 : 1.10}]
             magic::select cell $inst
             magic::delete
             L::dev $inst n $w [spec::value $S cells $cell sizes [expr {[dict get $S cells $cell kind] eq "latch" ? "l" : "ln"}]] $xc [dict get $geo yn]
         }
     } $name]
-    write [file join [dir] layout_$name.tcl] $body
+    # the fault's parameters (e.g. gap 0.185), set before its drawing commands
+    set head [join [lmap {k v} $vars { list set $k $v }] \n]
+    set tag [join [concat $name [lmap {k v} $vars { string cat $k $v }]] _]
+    write [file join [dir] layout_$tag.tcl] "$head\n$body"
 }

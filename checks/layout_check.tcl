@@ -1,4 +1,4 @@
-# checks/layout_check.tcl -- structural checks of a cell layout (issue 6).
+# checks/layout_check.tcl -- structural checks of a cell layout.
 #
 #   layck::ring dir sub      the p-tap guard ring is present and closed: every
 #                            point of a loop along the ring's centre line lies on

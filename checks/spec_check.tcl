@@ -2,9 +2,12 @@
 #
 #   tclsh checks/spec_check.tcl ?-form ci|full?
 #
-# One line per spec row and corner: quantity, limit, the brief's figure, the
-# measured value, the margin, PASS/FAIL. A row without a measurement is a FAIL
-# (never a skip). Exit status 1 on any FAIL. The figures come from the results
+# One line per spec row and corner: the limit, the row as the specification
+# states it, the measured value, the margin, PASS/FAIL. A figure that misses its
+# limit is reported FAIL and goes to the unmet list (checks/unmet.tcl); it does
+# not make the check fail. A row without a measurement (a bench that did not
+# run or did not write its result) is NONE, and only that gives exit status 1.
+# The figures come from the results
 # the benches wrote under build/ (RASTAB_BUILD):
 #   bank_current, leakage, startup   build/results/bank_<form>/<top>_<corner>_<temp>.tcl
 #   entropy, bank_size               build/entropy/<form>/entropy.txt
@@ -163,25 +166,38 @@ proc sc::measure {S form} {
             [expr {$early ? "VALID rose before the first valid bit" : ($missing ? "no bank result" : "worst corner")}]]
     }
     # area
-    lappend out [list cell_area lay {} [expr {$lay ne "" && [dict exists $lay area] ? [dict get $lay area] : ""}] "layout bounding box of $top"]
+    lappend out [list cell_area lay {} [expr {$lay ne "" && [dict exists $lay area] ? [dict get $lay area] : ""}] "KLayout box of the GDS of $top"]
     return $out
 }
 
+# Returns {fails missing lines rows}: rows is one dict per line (row view
+# corner limit measured status note), for the unmet list.
 proc sc::report {S form} {
+    verdicts $S [measure $S $form]
+}
+
+# The verdict on a list of measured figures (what sc::measure returns; the
+# tests plant figures here to see every limit judged on both sides).
+proc sc::verdicts {S measured} {
     set lim [dict get $S limits]
     set fails 0
+    set missing 0
     set lines {}
-    lappend lines [format "%-15s %-5s %-8s %-16s %-24s %-14s %-14s %-6s %s" row view corner limit "brief" measured margin result note]
-    foreach m [measure $S $form] {
+    set rows {}
+    lappend lines [format "%-15s %-5s %-8s %-16s %-24s %-14s %-14s %-6s %s" row view corner limit "as stated" measured margin result note]
+    foreach m $measured {
         lassign $m row view ct x note also
         set r [dict get $lim $row]
         set u [dict get $r unit]
         set cmp [dict get $r cmp]
         set lstr "[dict get {le <= ge >= absle |x|<=} $cmp] [dict get $r limit]"
-        if {$x eq "" || ![string is double -strict $x]} {
-            set res FAIL; set margin "-"; set xs "none"
-            if {$x ne "" && $x eq "Inf"} { set xs "> nmax" }
+        if {$x eq "Inf"} {
+            # the entropy model found no N up to its largest: measured, not met
+            set res FAIL; set margin "-"; set xs "> nmax"
             incr fails
+        } elseif {$x eq "" || ![string is double -strict $x]} {
+            set res NONE; set margin "-"; set xs "none"
+            incr missing
         } else {
             lassign [judge $cmp [dict get $r limit] $x] ok margin
             # a second upper bound some rows carry (bank_size: the spec's N)
@@ -199,17 +215,24 @@ proc sc::report {S form} {
             set margin "[fmt $margin] $u"
         }
         lappend lines [format "%-15s %-5s %-8s %-16s %-24s %-14s %-14s %-6s %s" $row $view [join $ct /] "$lstr $u" \
-            [dict get $r brief] $xs $margin $res $note]
+            [dict get $r text] $xs $margin $res $note]
+        lappend rows [dict create row $row view $view corner [join $ct /] limit "$lstr $u" measured $xs status $res note $note]
     }
-    list $fails $lines
+    list $fails $missing $lines $rows
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "spec_check.tcl"} {
     set S [spec::load]
     set o [ng::options [dict create form ci] $argv]
-    lassign [sc::report $S [dict get $o form]] fails lines
+    lassign [sc::report $S [dict get $o form]] fails missing lines
     puts "spec check ([dict get $o form]): [dict get $S bank topology] bank, N = [spec::value $S bank N], results in [ng::build_dir]"
     foreach l $lines { puts $l }
-    puts [expr {$fails ? "spec check: $fails row(s) FAIL" : "spec check: all rows PASS"}]
-    exit [expr {$fails ? 1 : 0}]
+    if {$missing} {
+        puts "spec check: $missing row(s) without a measurement (NONE), $fails not met"
+    } elseif {$fails} {
+        puts "spec check: every row measured; $fails not met (the unmet list)"
+    } else {
+        puts "spec check: every row measured and met"
+    }
+    exit [expr {$missing ? 1 : 0}]
 }

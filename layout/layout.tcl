@@ -1,4 +1,4 @@
-# layout/layout.tcl -- build, check and extract the three cell layouts (issue 6).
+# layout/layout.tcl -- build, check and extract the three cell layouts.
 #
 #   tclsh layout/layout.tcl ?cell ...?
 #
@@ -61,6 +61,15 @@ proc lay::klayout_drc {dir sub} {
     list $n $rep [lmap c $cats { regsub -all {</?category>|'} $c "" }]
 }
 
+# KLayout's bounding box of a cell in a written GDS: {x0 y0 x1 y1} in um.
+proc lay::gds_bbox {gds top} {
+    if {[catch {exec klayout -b -r [file join $spec::root layout gds_bbox.py] -rd gds=$gds -rd top=$top 2>@1} out] \
+            || ![regexp {BBOX (\S+) (\S+) (\S+) (\S+)} $out -> x0 y0 x1 y1]} {
+        ng::die "KLayout could not read the bounding box of $top in $gds: $out"
+    }
+    list $x0 $y0 $x1 $y1
+}
+
 proc lay::render {gds png {width 700} {box ""}} {
     set win [expr {$box eq "" ? {} : [list -rd box=[join $box ,]]}]
     catch {exec klayout -zz -r [file join $spec::root layout render.py] -rd gds=$gds -rd out=$png -rd width=$width {*}$win 2>@1}
@@ -70,10 +79,16 @@ proc lay::render {gds png {width 700} {box ""}} {
 # All checks of one built cell: a dict of results.
 proc lay::check {S cell dir r} {
     set sub [dict get $S cells $cell subckt]
-    set out [dict create area [dict get $r area] magic_drc [dict get $r drc] bbox [dict get $r bbox]]
+    set out [dict create magic_area [dict get $r area] magic_drc [dict get $r drc] bbox [dict get $r bbox]]
     lassign [klayout_drc $dir $sub] nk rep cats
     dict set out klayout_drc $nk
     dict set out klayout_categories $cats
+    # the cell's area: KLayout's bounding box of the written GDS (what the
+    # cell occupies, the implants Magic adds around its taps included); its
+    # cross-check is Magic's own box of the drawn cell (test_layout.tcl)
+    lassign [gds_bbox [file join $dir $sub.gds] $sub] x0 y0 x1 y1
+    dict set out klayout_bbox [list $x0 $y0 $x1 $y1]
+    dict set out area [expr {($x1 - $x0) * ($y1 - $y0)}]
     set sch [lvs::schematic $S $cell [file join $dir $sub.sch.spice]]
     lassign [lvs::run [file join $dir $sub.lvs.spice] $sub $sch $sub $dir] ok rep msg
     dict set out lvs $ok

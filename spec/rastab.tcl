@@ -9,9 +9,11 @@
 #   corners  process corners and temperatures; 'ci' is the short list CI runs
 #   clock    evaluation clock, and the edge time of the bench stimuli
 #   bank     bank size N and the topology the bank is built from
-#   models   which sky130 model library the figures are signed off with
+#   models   the process kit under $PDK_ROOT and which of its model libraries
+#            the figures are signed off with
 #   cells    the three rival cells: netlist, sub-circuit, polarity, device sizes
-#   limits   the spec table (frozen after milestone 1, see docs/hand_analysis.md)
+#   limits   the specification table (its limits never change; rows may be added)
+#   manifest every deliverable, with the evidence that shows it built
 
 name rastab
 
@@ -40,10 +42,9 @@ clock {
   edge {value 130e-12 unit s}
 }
 
-# N was set by the hand analysis at milestone 1 (docs/hand_analysis.md: 48,
-# for the NAND latch) and is replaced by the entropy model's figure from the
-# measured Monte Carlo spread (issue 4), for the topology chosen on measured
-# figures (issue 7, docs/datasheet.md): the NOR latch, whose MNR (15 to 18 at
+# N was first set by the hand analysis (docs/hand_analysis.md) and is replaced
+# by the entropy model's figure from the measured Monte Carlo spread, for the
+# topology chosen on measured figures (docs/datasheet.md): the NOR latch, whose MNR (15 to 18 at
 # the CI corners) is the lowest of the three. The criterion below asks for more
 # cells than the bank_size limit allows (docs/datasheet.md gives the figure per
 # corner), so N is held at that limit, 64, where the mean entropy is highest
@@ -59,7 +60,11 @@ bank {
   criterion yield99
 }
 
+# kit: the process under $PDK_ROOT whose devices the cells are drawn in;
+# lib: libs.tech/combined signs off (docs/characterization.md compares it with
+# libs.tech/ngspice).
 models {
+  kit sky130A
   lib combined
 }
 
@@ -127,65 +132,122 @@ cells {
   }
 }
 
-# The spec table. cmp: le (measured <= limit), ge (measured >= limit),
-# absle (|measured| <= limit). 'brief' is the figure the brief gave, printed
-# beside every measured value. 'reason' is empty unless the limit differs from
-# the brief, or the row was added (then it says from what it was derived).
+# The specification table. cmp: le (measured <= limit), ge (measured >= limit),
+# absle (|measured| <= limit). 'text' is the row as the specification states it,
+# printed beside every measured value. 'reason' is empty for the five rows of
+# the specification and, for an added row, says from what it was derived.
 limits {
   bank_current {
     quantity "average supply current of the bank of N cells at 100 MHz"
     cmp le  limit 200  unit uA
-    brief   "200 uA"
+    text    "200 uA"
     where   {views {schematic extracted} corners all}
     reason  ""
   }
   bank_size {
     quantity "cells in the bank (N)"
     cmp le  limit 64  unit cells
-    brief   "64 cells"
+    text    "64 cells"
     where   {views {schematic} corners all}
     reason  ""
   }
   leakage {
     quantity "supply current with enable low"
     cmp le  limit 50  unit nA
-    brief   "50 nA at tt/27 C"
+    text    "50 nA at tt/27 C"
     where   {views {schematic extracted} corners {{tt 27}}}
     reason  ""
   }
   startup {
     quantity "first valid bit after enable"
     cmp le  limit 4  unit cycles
-    brief   "4 clock cycles"
+    text    "4 clock cycles"
     where   {views {schematic extracted} corners worst}
     reason  ""
   }
   cell_area {
     quantity "area of one entropy cell (layout bounding box)"
     cmp le  limit 40  unit um^2
-    brief   "40 um^2"
+    text    "40 um^2"
     where   {views {layout} corners none}
     reason  ""
   }
   entropy {
     quantity "Shannon entropy per XORed output, N from the Monte Carlo spread"
     cmp ge  limit 0.99  unit bit
-    brief   "0.99 bit at every corner"
+    text    "0.99 bit at every corner"
     where   {views {schematic extracted} corners all}
     reason  ""
   }
   skew_mean {
     quantity "systematic (Monte Carlo mean) balance skew of a cell, in units of its Monte Carlo spread Sigma"
-    cmp absle  limit 0.58  unit Sigma
-    brief   "(not in the brief)"
+    cmp absle  limit 0.57  unit Sigma
+    text    "(added row)"
     where   {views {schematic} corners all}
-    reason  "Added row, derived from the entropy model (docs/hand_analysis.md): a systematic skew m Sigma raises the cells a bank needs to N(0) exp(m^2/2). The bank carries N = 1.4 N(0); the schematic may spend half of that margin (in log), N(m) = sqrt(N N(0)), which gives m = 0.58 at the hand MNR."
+    reason  "Added row, derived from the entropy model (docs/hand_analysis.md): a systematic skew m Sigma raises the cells a bank needs to N(0) exp(m^2/2). The bank carries N = 1.4 N(0); the schematic may spend half of that margin (in log), N(m) = sqrt(N N(0)), which gives m = 0.575 at the hand MNR, held at 0.57 (never above the derived figure)."
   }
   skew_extracted {
     quantity "balance skew of the mismatch-free extracted cell, in units of the schematic Monte Carlo spread Sigma"
-    cmp absle  limit 0.82  unit Sigma
-    brief   "(not in the brief)"
+    cmp absle  limit 0.81  unit Sigma
+    text    "(added row)"
     where   {views {extracted} corners all}
-    reason  "Added row, derived from the entropy model (docs/hand_analysis.md): the extracted cell may spend the whole margin, N(m) = N = 1.4 N(0), which gives m = 0.82 at the hand MNR."
+    reason  "Added row, derived from the entropy model (docs/hand_analysis.md): the extracted cell may spend the whole margin, N(m) = N = 1.4 N(0), which gives m = 0.814 at the hand MNR, held at 0.81 (never above the derived figure)."
   }
+}
+
+# The deliverables. Each item names its evidence: {test NAME} a test of this
+# name (a glob) passed in the run's record (build/tests/results.txt), {row ROW
+# VIEW} the spec check measured that row in that view (not necessarily met),
+# {file PATH} the file exists. An item without evidence is not built yet. The
+# unmet list (checks/unmet.tcl) prints every item whose evidence is missing.
+manifest {
+  cell.nor            {what "NOR SR latch, transistor netlist"          evidence {{file cells/nor/nor_sr.spice} {test resolve_nor}}}
+  cell.nand           {what "NAND SR latch, transistor netlist"         evidence {{file cells/nand/nand_sr.spice} {test resolve_nand}}}
+  cell.sa             {what "StrongARM harvester, transistor netlist"   evidence {{file cells/sa/sa_latch.spice} {test resolve_sa}}}
+  bench.nor.balance   {what "NOR balance skew, nominal"                 evidence {{test nominal_balance_nor} {test balance_cross_check_nor}}}
+  bench.nand.balance  {what "NAND balance skew, nominal"                evidence {{test nominal_balance_nand} {test balance_cross_check_nand}}}
+  bench.sa.balance    {what "StrongARM balance skew, nominal"           evidence {{test nominal_balance_sa} {test balance_cross_check_sa}}}
+  bench.nor.noise     {what "NOR noise skew from .noise"                evidence {{test static_noise_matches_dot_noise_nor}}}
+  bench.nand.noise    {what "NAND noise skew from .noise"               evidence {{test static_noise_matches_dot_noise_nand}}}
+  bench.sa.noise      {what "StrongARM noise skew from .noise"          evidence {{test static_noise_matches_dot_noise_sa}}}
+  bench.nor.mc        {what "NOR Monte Carlo of the balance skew"       evidence {{test results_nor_tt_27} {test different_seeds_differ} {test same_seed_same_balance}}}
+  bench.nand.mc       {what "NAND Monte Carlo of the balance skew"      evidence {{test results_nand_tt_27}}}
+  bench.sa.mc         {what "StrongARM Monte Carlo of the offset"       evidence {{test results_sa_tt_27}}}
+  bench.nor.corners   {what "NOR characterized at the CI corners"       evidence {{test results_nor_ss_125} {test results_nor_ss_-40}}}
+  bench.nand.corners  {what "NAND characterized at the CI corners"      evidence {{test results_nand_ss_125} {test results_nand_ss_-40}}}
+  bench.sa.corners    {what "StrongARM characterized at the CI corners" evidence {{test results_sa_ss_125} {test results_sa_ss_-40}}}
+  layout.nor          {what "NOR layout (Magic Tcl), mirrored, dummies, guard ring" evidence {{test layout_nor_structure} {test layout_nor_area_cross_check}}}
+  layout.nand         {what "NAND layout (Magic Tcl)"                   evidence {{test layout_nand_structure} {test layout_nand_area_cross_check}}}
+  layout.sa           {what "StrongARM layout (Magic Tcl)"              evidence {{test layout_sa_structure} {test layout_sa_area_cross_check}}}
+  drc.nor             {what "NOR DRC, Magic and KLayout"                evidence {{test layout_nor_drc}}}
+  drc.nand            {what "NAND DRC, Magic and KLayout"               evidence {{test layout_nand_drc}}}
+  drc.sa              {what "StrongARM DRC, Magic and KLayout"          evidence {{test layout_sa_drc}}}
+  lvs.nor             {what "NOR LVS with pins and sizes"               evidence {{test layout_nor_lvs}}}
+  lvs.nand            {what "NAND LVS with pins and sizes"              evidence {{test layout_nand_lvs}}}
+  lvs.sa              {what "StrongARM LVS with pins and sizes"         evidence {{test layout_sa_lvs}}}
+  pex.nor             {what "NOR R+C extraction, balance re-simulated"  evidence {{test layout_nor_extracted} {row skew_extracted ext}}}
+  pex.nand            {what "NAND R+C extraction, balance re-simulated" evidence {{test layout_nand_extracted}}}
+  pex.sa              {what "StrongARM R+C extraction, balance re-simulated" evidence {{test layout_sa_extracted}}}
+  entropy.model       {what "entropy model: closed form, recompute over banks, yield" evidence {{test recompute_matches_lemma1} {test mnr_zero_gives_one_bit} {row entropy sch}}}
+  entropy.xor_check   {what "transistor-level XOR check of the model"   evidence {{test xor_bank_N*}}}
+  bank.netlist        {what "bank of N cells, XOR tree, sampling flop"  evidence {{test bench_bank_is_the_lvs_bank}}}
+  bank.current        {what "bank average current"                      evidence {{row bank_current sch}}}
+  bank.leakage        {what "bank leakage with enable low"              evidence {{row leakage sch}}}
+  bank.startup        {what "first valid bit after enable"              evidence {{row startup sch}}}
+  bank.energy         {what "energy per bit"                            evidence {{test committed_datasheet_matches_the_results}}}
+  bank.layout         {what "bank laid out whole, DRC and LVS"          evidence {{test bank_drc_both_tools} {test bank_lvs_transistor_level_cells}}}
+  bank.extracted      {what "extracted bank re-simulated"               evidence {{row bank_current ext} {row leakage ext} {row startup ext}}}
+  view.lef            {what "LEF of the cells and the bank"             evidence {{file views/rastab_bank.lef} {test committed_lefs_match_the_layouts}}}
+  view.verilog        {what "behavioural Verilog of the bank"           evidence {{file views/rastab_bank.v} {test model_bias_statistics}}}
+  view.datasheet      {what "datasheet comparing the three cells"       evidence {{file docs/datasheet.md} {test committed_datasheet_matches_the_results}}}
+  fault.pulldown      {what "planted: a NOR pull-down doubled in width" evidence {{test fault_pulldown_doubled_fails_skew_and_entropy} {test fault_nor_pulldown_doubled_breaks_balance}}}
+  fault.load_q        {what "planted: an extra metal run loading only Q" evidence {{test fault_load_on_q_side_fails_extracted_skew}}}
+  fault.short_q_qn    {what "planted: Q shorted to QN"                  evidence {{test gate_lvs_short_q_qn_fails}}}
+  fault.cut_spacing   {what "planted: a cut spacing one grid step under the rule" evidence {{test gate_drc_magic_cut_spacing_fails} {test gate_drc_klayout_cut_spacing_fails}}}
+  fault.open_net      {what "planted: a net opened"                     evidence {{test gate_lvs_open_q_fails}}}
+  fault.missize       {what "planted: a key device mis-sized in the layout only" evidence {{test gate_lvs_wider_past_tolerance_fails} {test fault_missize_*_property_error}}}
+  later.aging         {what "aging: per-device threshold shifts, power-up Markov model (-60..60 mV, 1 mV steps)" evidence {}}
+  later.sram6t        {what "6T power-up cell with its write-and-read pattern test (at most 16x16)" evidence {}}
+  later.tero          {what "TERO pair"                                 evidence {}}
+  later.sg13g2        {what "SG13G2 port"                               evidence {}}
 }

@@ -122,6 +122,13 @@ proc spec::validate {file d} {
     set top [need $file $d bank topology]
     if {![dict exists $d cells $top]} { die $file bank.topology "no cell named '$top'" }
 
+    set kit [need $file $d models kit]
+    if {$kit ne "sky130A"} {
+        die $file models.kit "process '$kit' is not one the cells are drawn in (known: sky130A)"
+    }
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" && ![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
+        die $file models.kit "process '$kit' not found under PDK_ROOT=$::env(PDK_ROOT)"
+    }
     set lib [need $file $d models lib]
     if {$lib ni {combined ngspice}} { die $file models.lib "model library must be combined or ngspice, got '$lib'" }
 
@@ -151,12 +158,31 @@ proc spec::validate {file d} {
         if {![dict exists $limits $row]} { die $file limits.$row "missing spec row" }
     }
     dict for {row r} $limits {
-        foreach k {quantity cmp limit unit brief where reason} { need $file $d limits $row $k }
+        foreach k {quantity cmp limit unit text where reason} { need $file $d limits $row $k }
         if {[dict get $r cmp] ni $cmps} { die $file limits.$row.cmp "cmp must be one of $cmps" }
         if {![is_number [dict get $r limit]]} { die $file limits.$row.limit "limit is not a number" }
         set u [dict get $r unit]
         if {[string trim $u] eq ""} { die $file limits.$row.unit "limit without a unit" }
         if {$u ni $units} { die $file limits.$row.unit "unknown unit '$u'" }
+    }
+    set man [need $file $d manifest]
+    if {[dict size $man] == 0} { die $file manifest "no deliverable" }
+    dict for {id item} $man {
+        foreach k {what evidence} { need $file $d manifest $id $k }
+        foreach ev [dict get $item evidence] {
+            set kind [lindex $ev 0]
+            switch -- $kind {
+                test - file {
+                    if {[llength $ev] != 2} { die $file manifest.$id.evidence "'$ev': expected {$kind NAME}" }
+                }
+                row {
+                    if {[llength $ev] != 3} { die $file manifest.$id.evidence "'$ev': expected {row ROW VIEW}" }
+                    if {![dict exists $limits [lindex $ev 1]]} { die $file manifest.$id.evidence "no spec row '[lindex $ev 1]'" }
+                    if {[lindex $ev 2] ni {sch ext array lay}} { die $file manifest.$id.evidence "view '[lindex $ev 2]' is not sch, ext, array or lay" }
+                }
+                default { die $file manifest.$id.evidence "evidence kind '$kind' is not test, row or file" }
+            }
+        }
     }
     if {[figure $file $d bank N] > [dict get $limits bank_size limit]} {
         die $file bank.N "N = $n exceeds the bank_size limit [dict get $limits bank_size limit]"

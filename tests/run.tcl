@@ -1,9 +1,12 @@
 # tests/run.tcl -- run every tests/test_*.tcl (or the ones named), each in its
 # own tclsh, as many at a time as there are cores (RASTAB_JOBS or nproc; the
 # files use separate build directories), print each file's result lines in
-# order with its time, write the fault report, and end with
-#   N passed, N failed[, N skipped]
-# Exit status is non-zero when a test failed.
+# order with its time, write the fault report and the record of every test
+# (build/tests/results.txt), print the unmet list (checks/unmet.tcl, compared
+# with the committed docs/unmet.md as one more test), and end with
+#   N passed, N failed
+# Nothing is skipped: a test that does not pass fails. Exit status is non-zero
+# when a test failed.
 set here [file dirname [file normalize [info script]]]
 set files [lsort [glob -directory $here test_*.tcl]]
 if {[llength $argv]} {
@@ -33,7 +36,8 @@ proc gather {fh i} {
     incr ::finished
 }
 
-set pass 0; set fail 0; set skip 0
+set pass 0; set fail 0
+set record {}
 # the fault report: every planted-fault test, whether its check caught the
 # fault, and what the check printed (the "|" lines the test wrote before it)
 set faults {}
@@ -47,7 +51,8 @@ proc report {i} {
     foreach line [split $out($i) \n] {
         if {[regexp {^(PASS|FAIL|SKIP) (\S+)} $line -> kind tname]} {
             incr seen
-            switch $kind { PASS { incr pass } FAIL { incr fail } SKIP { incr skip } }
+            switch $kind { PASS { incr pass } default { incr fail } }
+            lappend ::record "[expr {$kind eq "PASS" ? "PASS" : "FAIL"}] $tname"
             puts "  $line"
             if {[string match *fault* $tname] || [string match *catch* $tname]} { lappend faults [list $name $tname $kind $said] }
             set said {}
@@ -89,12 +94,24 @@ set caught 0
 foreach f $faults {
     lassign $f file tname kind said
     if {$kind eq "PASS"} { incr caught }
-    puts $fh "| $file | $tname | [dict get {PASS yes FAIL NO SKIP skipped} $kind] | [string map {| /} [join $said {; }]] |"
+    puts $fh "| $file | $tname | [dict get {PASS yes FAIL NO SKIP NO} $kind] | [string map {| /} [join $said {; }]] |"
 }
 close $fh
 puts "fault report: [llength $faults] planted faults, $caught caught ($fr)"
+
+# the record of this run, then the unmet list from it (a full run only: a run
+# of some files leaves the record of the last full run alone)
+if {![llength $argv]} {
+    set rf [file join $b tests results.txt]
+    set fh [open $rf.tmp w]; puts $fh [join $record \n]; close $fh
+    file rename -force $rf.tmp $rf
+    set root [file normalize [file join $here ..]]
+    set st [catch {exec [info nameofexecutable] [file join $root checks unmet.tcl] -record $rf \
+        -compare [file join $root docs unmet.md] 2>@1} uo]
+    regsub {\n?child process exited abnormally$} $uo {} uo
+    puts $uo
+    if {$st} { puts "FAIL unmet_list_matches_docs"; incr fail } else { puts "PASS unmet_list_matches_docs"; incr pass }
+}
 puts [format "total time %d s" [expr {[clock seconds] - $t0}]]
-set line "$pass passed, $fail failed"
-if {$skip} { append line ", $skip skipped" }
-puts $line
+puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

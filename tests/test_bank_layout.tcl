@@ -1,4 +1,4 @@
-# The bank laid out whole (issue 7): the results of `make bank` (Magic and
+# The bank laid out whole: the results of `make bank` (Magic and
 # KLayout DRC, netgen LVS with the entropy cells compared device by device, the
 # cells' balance skew inside the extracted array, the extracted bank's bench),
 # and the DRC and LVS seen to fail on faults planted on a copy of the bank in

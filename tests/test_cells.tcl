@@ -1,4 +1,4 @@
-# The three cells at tt/27 C (milestone 1):
+# The three cells at tt/27 C:
 # - each resolves to complementary rails within half a clock period for both
 #   signs of a 10 ps skew, Q following the sign (R released first: Q = 1);
 # - the mismatch-free balance skew of each symmetric cell is within 10 fs of 0;
@@ -25,6 +25,31 @@ foreach c $cells {
         set r [dict get $bal $c]
         puts "  $c: [dict get $r msg]"
         if {![dict get $r ok]} { return [dict get $r msg] }
+    }
+}
+
+# Independent check of the balance search: at the balance point plus and minus
+# three resolutions the cell resolves to opposite rails, Q = 1 on the plus side;
+# the same on four local-mismatch samples of the NOR cell (seed 3).
+set xc [cellcheck::cross_check $S $cells]
+foreach c $cells {
+    test balance_cross_check_$c {
+        set r [dict get $xc $c]
+        puts "  $c (resolution [dict get $r resolution]): [dict get $r msg]"
+        if {![dict get $r ok]} { return [dict get $r msg] }
+    }
+}
+test balance_cross_check_nor_mismatch {
+    set r [dict get [cellcheck::cross_check $S nor {mismatch 1 seed 3 count 4}] nor]
+    puts "  nor, 4 tt_mm samples: [dict get $r msg]"
+    if {![dict get $r ok]} { return [dict get $r msg] }
+}
+# the cross-check catches a balance point reported 20 resolutions off, either way
+foreach {name shift} {plus 200e-15 minus -200e-15} {
+    test fault_cross_check_catches_balance_off_$name {
+        set r [dict get [cellcheck::cross_check $S nor {} $shift] nor]
+        puts "  nor, balance moved by [expr {$shift * 1e15}] fs: [dict get $r msg]"
+        if {[dict get $r ok]} { return "the cross-check passed a balance point 20 resolutions off" }
     }
 }
 

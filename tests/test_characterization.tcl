@@ -1,4 +1,4 @@
-# Characterization benches (issue 3): the methods, and the CI short form's results
+# Characterization benches: the methods, and the CI short form's results
 # (build/results/ci, made by `make characterize` before the tests run).
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join $tl_root bench characterize.tcl]

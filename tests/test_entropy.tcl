@@ -1,4 +1,4 @@
-# The entropy model (issue 4): model/entropy.py against independent cases,
+# The entropy model: model/entropy.py against independent cases,
 # its bad-input handling, the CI form's figures, and the transistor-level XOR
 # cross-check of the piling-up lemma.
 source [file join [file dirname [info script]] testlib.tcl]
@@ -141,7 +141,8 @@ foreach key [lsort [dict keys $t]] {
 # --- transistor-level cross-check ------------------------------------------------
 source [file join $tl_root bench xor_check.tcl]
 set top [dict get $S bank topology]
-set raw [xorc::simulate $S $top 640 4]
+# 4 decks of 120 evaluations (480 in all)
+set raw [xorc::simulate $S $top 120 4]
 foreach b [xorc::evaluate $raw] {
     test xor_bank_N[dict get $b N]_matches_piling_up {
         puts "  [xorc::summary $b]"

@@ -1,4 +1,4 @@
-# The spec loader: the real spec loads; every bad spec in tests/cases/bad_specs.tcl
+# The spec loader: the real spec loads; every bad spec in tests/cases/spec/ (one file per kind)
 # stops with one line naming the file and the key, exit status non-zero.
 source [file join [file dirname [info script]] testlib.tcl]
 
@@ -10,7 +10,11 @@ test spec_loads {
     if {$st != 0 || ![string match "spec ok:*" $out]} { return "status $st: $out" }
 }
 
-set cases [source [file join $tl_root tests cases bad_specs.tcl]]
+set cases {}
+foreach f [lsort [glob -directory [file join $tl_root tests cases spec] *.tcl]] {
+    set c [spec::read_dict $f]
+    lappend cases [file rootname [file tail $f]] [dict get $c edit] [dict get $c key] [dict get $c expect]
+}
 set base [spec::read_dict [spec::default_file]]
 set dir [file join $tl_root build tests spec_cases]
 file mkdir $dir

@@ -1,7 +1,8 @@
 # tests/testlib.tcl -- a tiny test harness. A test file sources this, calls
 #   test <name> <script>
 # where the script returns "" (pass) or a message (fail), or raises an error
-# (fail), then calls `done`. Each result is one line: PASS|FAIL|SKIP <name> ...
+# (fail), then calls `done`. Each result is one line: PASS|FAIL <name> ...
+# Nothing is skipped.
 # tests/run.tcl runs every tests/test_*.tcl in its own tclsh and counts them.
 
 set ::tl_root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,8 +15,6 @@ proc test {name script} {
     if {$rc == 0 || $rc == 2} {
         if {$msg eq ""} {
             puts "PASS $name ($dt)"
-        } elseif {[string match "SKIP:*" $msg]} {
-            puts "SKIP $name: [string range $msg 5 end]"
         } else {
             puts "FAIL $name: $msg"
         }

@@ -1,6 +1,6 @@
 #!/bin/sh
 # tools/stage.sh NAME COMMAND... -- run one stage of the make flow and print
-# how long it took (issue 8: every stage's time is printed).
+# how long it took.
 name=$1; shift
 t0=$(date +%s)
 echo "== stage $name"

@@ -1,0 +1,5 @@
+# A bad spec: the real spec/rastab.tcl with one edit (the script 'edit', on
+# the dict d). The loader must stop with one line naming 'key' and the message.
+edit {dict set d clock freq value 0}
+key clock.freq
+expect positive
