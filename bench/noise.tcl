@@ -29,7 +29,7 @@
 # noise::profile). A device's noise thus rises and falls with its bias as the
 # cell passes through reset, release and regeneration (a quasi-static,
 # cyclostationary model: what a simulator with transient device noise, as in
-# ref 000's Spectre runs, computes). A density held at the balanced point for
+# that paper's Spectre runs, computes). A density held at the balanced point for
 # the whole window (the earlier model) overstates the noise of the NOR latch at
 # tt/27 C by a third: its decision is taken during the release, while its
 # devices are still turning on (docs/sensitivity.md).

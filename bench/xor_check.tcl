@@ -1,5 +1,5 @@
 # bench/xor_check.tcl -- transistor-level cross-check of the piling-up lemma
-# (ref 000 sect. 3, Eq. 1) on small XOR banks.
+# ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3, Eq. 1) on small XOR banks.
 #
 # One deck: four mismatched cells (tt_mm, one seed) at tt/27 C feeding a tree of
 # three sky130_fd_sc_hd__xor2_1: the first gate's output (cells 0-1) is the

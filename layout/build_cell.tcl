@@ -25,15 +25,10 @@ load $sub -silent
 cellname writeable $sub true
 box position 0 0
 snap internal
-if {$kind eq "latch"} {
-    source [file join $here .. cells latch_layout.tcl]
-    set geo [latch::draw $S $cell]
-    set order {S R Q QN VPWR VGND}
-} else {
-    source [file join $here .. cells sa_layout.tcl]
-    set geo [sa::draw $S $cell]
-    set order {CLK INA INB Q QN VPWR VGND}
-}
+# the cell's drawing (spec key layout): namespace <kind>, proc draw
+source [file join $here .. [dict get $S cells $cell layout]]
+set geo [${kind}::draw $S $cell]
+set order [expr {$kind eq "latch" ? {S R Q QN VPWR VGND} : {CLK INA INB Q QN VPWR VGND}}]
 # port order as in the schematic subcircuit
 set i 1
 foreach p $order { port $p index $i; incr i }

@@ -1,6 +1,6 @@
 """rastab entropy model: closed form, honest recompute, bank sizing (numpy, scipy).
 
-Reference: Bahrami et al., ../shared/refs/000_0744697b098c2ba8.txt, sect. 3: Lemma 1
+Reference: "Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3: Lemma 1
 (mean bias arctan(MNR)/pi), Eq. 1 (piling-up lemma), Eq. 2 (Shannon entropy), Eq. 5.
 
 usage:

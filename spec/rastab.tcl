@@ -69,6 +69,8 @@ models {
 }
 
 # Device sizes in um. Each cell netlist refers to these as {<cell>_<key>}.
+# file: the cell's netlist; layout: its Magic Tcl drawing (a namespace named
+# after the cell's kind, with a proc draw; layout/build_cell.tcl calls it).
 # Pin convention for every cell: the drive pins first, then Q QN VPWR VGND.
 #   latch: S R Q QN VPWR VGND   balance knob dt = t_release(S) - t_release(R)
 #   sa:    CLK INA INB Q QN VPWR VGND  balance knob dv = v(INA) - v(INB)
@@ -76,7 +78,8 @@ models {
 cells {
   nor {
     title   "NOR SR latch"
-    file    cells/nor/nor_sr.spice
+    file    cells/nor_latch/nor_latch.spice
+    layout  cells/nor_latch/layout.tcl
     subckt  rastab_nor_sr
     kind    latch
     rest    1
@@ -90,7 +93,8 @@ cells {
   }
   nand {
     title   "NAND SR latch"
-    file    cells/nand/nand_sr.spice
+    file    cells/nand_latch/nand_latch.spice
+    layout  cells/nand_latch/layout.tcl
     subckt  rastab_nand_sr
     kind    latch
     rest    0
@@ -104,14 +108,15 @@ cells {
   }
   sa {
     title   "StrongARM latch harvester"
-    file    cells/sa/sa_latch.spice
+    file    cells/strongarm/strongarm.spice
+    layout  cells/strongarm/layout.tcl
     subckt  rastab_sa
     kind    sa
     rest    0
     # One width per row (0.84 um) so that neighbouring devices share their
     # diffusions in the layout; the tail is drawn as two halves of wt/2. A gate
     # length per role (lt tail, lin input pair, ln latch NMOS, lp latch PMOS,
-    # lpre precharge, lb buffers); the layout (cells/sa_layout.tcl) draws one
+    # lpre precharge, lb buffers); the layout (cells/strongarm/layout.tcl) draws one
     # length for all of them, so they are equal here (docs/sensitivity.md
     # studies unequal ones).
     sizes {
@@ -201,9 +206,9 @@ limits {
 # {file PATH} the file exists. An item without evidence is not built yet. The
 # unmet list (checks/unmet.tcl) prints every item whose evidence is missing.
 manifest {
-  cell.nor            {what "NOR SR latch, transistor netlist"          evidence {{file cells/nor/nor_sr.spice} {test resolve_nor}}}
-  cell.nand           {what "NAND SR latch, transistor netlist"         evidence {{file cells/nand/nand_sr.spice} {test resolve_nand}}}
-  cell.sa             {what "StrongARM harvester, transistor netlist"   evidence {{file cells/sa/sa_latch.spice} {test resolve_sa}}}
+  cell.nor            {what "NOR SR latch, transistor netlist"          evidence {{file cells/nor_latch/nor_latch.spice} {test resolve_nor}}}
+  cell.nand           {what "NAND SR latch, transistor netlist"         evidence {{file cells/nand_latch/nand_latch.spice} {test resolve_nand}}}
+  cell.sa             {what "StrongARM harvester, transistor netlist"   evidence {{file cells/strongarm/strongarm.spice} {test resolve_sa}}}
   bench.nor.balance   {what "NOR balance skew, nominal"                 evidence {{test nominal_balance_nor} {test balance_cross_check_nor}}}
   bench.nand.balance  {what "NAND balance skew, nominal"                evidence {{test nominal_balance_nand} {test balance_cross_check_nand}}}
   bench.sa.balance    {what "StrongARM balance skew, nominal"           evidence {{test nominal_balance_sa} {test balance_cross_check_sa}}}

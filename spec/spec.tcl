@@ -135,11 +135,14 @@ proc spec::validate {file d} {
     set cells [need $file $d cells]
     if {[dict size $cells] == 0} { die $file cells "no cell" }
     dict for {name c} $cells {
-        foreach k {title file subckt kind rest sizes} { need $file $d cells $name $k }
+        foreach k {title file layout subckt kind rest sizes} { need $file $d cells $name $k }
         if {[dict get $c kind] ni $kinds} { die $file cells.$name.kind "kind must be one of $kinds" }
         if {[dict get $c rest] ni {0 1}} { die $file cells.$name.rest "rest level must be 0 or 1" }
         if {![file readable [file join $root [dict get $c file]]]} {
             die $file cells.$name.file "netlist '[dict get $c file]' not found"
+        }
+        if {![file readable [file join $root [dict get $c layout]]]} {
+            die $file cells.$name.layout "layout script '[dict get $c layout]' not found"
         }
         dict for {k s} [dict get $c sizes] {
             set v [figure $file $d cells $name sizes $k]

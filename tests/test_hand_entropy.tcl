@@ -27,7 +27,7 @@ test single_cell_entropy {
     if {abs($h - 0.8112781245) > 1e-9} { return "H = $h" }
 }
 test paper_mnr7_forty_latches {
-    # ref 000 sect. 3: "with 40 SR-latches, the entropy is greater than 0.997 bit" at MNR 7
+    # "Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3: "with 40 SR-latches, the entropy is greater than 0.997 bit" at MNR 7
     set h [ent::H_xor [ent::eps_closed 7] 40]
     if {$h <= 0.997} { return "H(40) at MNR 7 is $h" }
     # and it is not yet there at 20

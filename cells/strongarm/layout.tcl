@@ -1,8 +1,8 @@
-# cells/sa_layout.tcl -- Magic layout of the StrongARM latch harvester.
+# cells/strongarm/layout.tcl -- Magic layout of the StrongARM latch harvester.
 #
 #   sa::draw S cell      (inside Magic, the edit cell empty) draws the cell
 #
-# Same floorplan as the latches (cells/latch_layout.tcl): p-tap guard ring,
+# Same floorplan as the latches (cells/nor_latch/layout.tcl): p-tap guard ring,
 # VPWR rail over an n-tap strip, PMOS row, routing channel, NMOS row, VGND rail;
 # x = 0 the mirror axis, the a side (INA, xa, pa, Q) on the left.
 #
@@ -20,7 +20,7 @@
 # Channel levels: ya (input pads, NMOS dummy ties), yb (tail link, met1), yc
 # (CLK line, p link), yd (xa), ye (xb), yf (PMOS dummy ties).
 
-source [file join [file dirname [info script]] .. layout lib.tcl]
+source [file join [file dirname [info script]] .. .. layout lib.tcl]
 
 namespace eval sa {}
 
@@ -30,7 +30,7 @@ proc sa::draw {S cell} {
     set l [spec::value $S cells $cell sizes lt]
     foreach k {lin ln lp lpre lb} {
         if {[spec::value $S cells $cell sizes $k] != $l} {
-            error "cells/sa_layout.tcl draws one gate length for every device; the spec gives lt $l, $k [spec::value $S cells $cell sizes $k]"
+            error "cells/strongarm/layout.tcl draws one gate length for every device; the spec gives lt $l, $k [spec::value $S cells $cell sizes $k]"
         }
     }
     set ring 0.29

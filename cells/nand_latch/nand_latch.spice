@@ -1,7 +1,7 @@
 * rastab_nand_sr -- NAND SR latch entropy cell (hand-written).
 *
 * Two NAND2 gates, cross-coupled, with active-low S and R, wired as in the
-* latch-TRNG literature (Bahrami et al., ../shared/refs/000_0744697b098c2ba8.txt,
+* latch-TRNG literature ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators",
 * sect. 2.1 and Fig. 9b): each gate takes its external input on input A (the
 * inner pull-down, next to the output, and one parallel pull-up) and the
 * feedback on input B (the outer pull-down, next to VGND).

@@ -1,4 +1,6 @@
-# cells/latch_layout.tcl -- Magic layout of the NOR and NAND SR-latch cells.
+# cells/nor_latch/layout.tcl -- Magic layout of the NOR and NAND SR-latch cells
+# (the NAND latch, cells/nand_latch/layout.tcl, is the same drawing with its
+# stacks and parallel pairs exchanged).
 #
 #   latch::draw S cell      (inside Magic, the edit cell empty) draws the cell
 #
@@ -26,7 +28,7 @@
 # poly columns and are joined to their own met1 risers the same way; they differ
 # only in height in the channel. Q and QN are exact mirror images.
 
-source [file join [file dirname [info script]] .. layout lib.tcl]
+source [file join [file dirname [info script]] .. .. layout lib.tcl]
 
 namespace eval latch {}
 

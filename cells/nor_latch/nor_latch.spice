@@ -1,7 +1,7 @@
 * rastab_nor_sr -- NOR SR latch entropy cell (hand-written).
 *
 * Two NOR2 gates, cross-coupled, wired as in the latch-TRNG literature
-* (Bahrami et al., ../shared/refs/000_0744697b098c2ba8.txt, sect. 2.1, Fig. 1):
+* ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 2.1, Fig. 1):
 * each gate takes its external input on input A (the inner pull-up, next to
 * the output, and one parallel pull-down) and the feedback on input B (the
 * outer pull-up, next to VPWR), so both gates see the same drive.

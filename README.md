@@ -88,5 +88,5 @@ study (`docs/sensitivity.md`).
   time equivalent `dv * t_edge / VDD`. A positive knob makes `Q = 1` in every cell.
 - Models: `libs.tech/combined/sky130.lib.spice`; `tt`, `ss`, `ff` (and `*_mm` for local mismatch).
   The library's `sf`/`fs` labels are swapped relative to its header; rastab does not use them.
-- Reference: Bahrami et al., *Impact of Process Mismatch and Device Aging on SR-Latch Based TRNGs*,
-  in `../shared/refs/000_0744697b098c2ba8.txt` (Lemma 1, Eq. 1-5, sect. 2.1 and 5.2).
+- Reference: *Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number
+  Generators* (../shared/refs): Lemma 1, Eq. 1-5, sect. 2.1 and 5.2.

@@ -6,7 +6,7 @@ Bank: **NOR SR latch**, N = 64 cells, 100.0 MHz, 1.8 V.
 Models: sky130A libs.tech/combined (local mismatch from the `*_mm` sections; docs/characterization.md
 holds the cross-check against libs.tech/ngspice). Noise: a Gaussian current source per device, its density from
 `.noise` of that device at its bias along the release (cyclostationary), never tuned; see bench/noise.tcl.
-Reference: Bahrami et al. (../shared/refs/000_0744697b098c2ba8.txt): Lemma 1 and Eq. 1-5 (entropy model), sect. 2.1 (mirrored latch wiring).
+Reference: "Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators": Lemma 1 and Eq. 1-5 (entropy model), sect. 2.1 (mirrored latch wiring).
 
 ## Verdict
 

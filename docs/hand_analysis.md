@@ -120,7 +120,7 @@ This is the one moment a limit may change; after it the table is fixed. No brief
 | leakage | supply current with enable low | <= 50 nA | 50 nA at tt/27 C | confirmed | With the clock stopped, the cells' off-state current is a few off devices per cell (about 587 pA for one of each size here, per cell), so 49 cells stay near 28.7 nA; hd cells leak a few pA each (liberty). An enable that parks the bank and gates its supply keeps it far below 50 nA. |
 | startup | first valid bit after enable | <= 4 cycles | 4 clock cycles | confirmed | Enable restarts the clock; the first evaluation resolves within half a period (tau of tens of ps), the XOR tree settles in under 1 ns, and the flop captures it at the next edge: two cycles, within four. |
 | cell_area | area of one entropy cell (layout bounding box) | <= 40 um^2 | 40 um^2 | confirmed | 12 to 16 devices of 0.4 to 1.3 um width at about 1.5 um^2 each with contacts, plus routing, dummies and a shared tap ring: 25 to 40 um^2. Tight for the StrongARM; the layout measures it. |
-| entropy | Shannon entropy per XORed output, N from the Monte Carlo spread | >= 0.99 bit | 0.99 bit at every corner | confirmed | The target of the brief (and near AIS-31's 0.997 (ref 000)); met by choosing N from the measured Monte Carlo spread. |
+| entropy | Shannon entropy per XORed output, N from the Monte Carlo spread | >= 0.99 bit | 0.99 bit at every corner | confirmed | The target of the brief (and near AIS-31's 0.997 ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3)); met by choosing N from the measured Monte Carlo spread. |
 | skew_mean | systematic (Monte Carlo mean) balance skew of a cell, in units of its Monte Carlo spread Sigma | |x| <= 0.58 Sigma | (not in the brief) | added | Derived above: m = 0.575 Sigma at N = 49, MNR = 10.7. |
 | skew_extracted | balance skew of the mismatch-free extracted cell, in units of the schematic Monte Carlo spread Sigma | |x| <= 0.82 Sigma | (not in the brief) | added | Derived above: m = 0.814 Sigma at N = 49, MNR = 10.7. |
 
