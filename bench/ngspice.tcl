@@ -46,7 +46,8 @@ proc ng::build_dir {args} {
 # rastab cell uses and which take most of ngspice's load time; the .param lines
 # and continuous/ model files of each section are the kit's own, by absolute
 # path (build/models/). Bank decks (which hold the kit's standard cells) ask
-# for the full library with kind "full".
+# for the full library with kind "full". libs.tech/ngspice keeps its MOSFET
+# models in corners/, so it is always used whole.
 proc ng::lib_file {S {kind continuous}} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         die "PDK_ROOT is not set (expected the directory holding sky130A)"
@@ -54,7 +55,7 @@ proc ng::lib_file {S {kind continuous}} {
     set lib [dict get $S models lib]
     set f [file join $::env(PDK_ROOT) sky130A libs.tech $lib sky130.lib.spice]
     if {![file readable $f]} { die "sky130 model library not found: $f (check PDK_ROOT)" }
-    if {$kind eq "full"} { return $f }
+    if {$kind eq "full" || $lib ne "combined"} { return $f }
     set out [file join [build_dir models] sky130A_${lib}_continuous.lib.spice]
     if {[file exists $out] && [file mtime $out] >= [file mtime $f]} { return $out }
     set dir [file dirname $f]

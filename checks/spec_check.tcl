@@ -80,6 +80,8 @@ proc sc::measure {S form} {
     set out {}
     set nreq {}
     set startup {}
+    # the schematic's balance knob in seconds (StrongARM: volts, dv t_edge / VDD)
+    set k2t [expr {[dict get $S cells $top kind] eq "latch" ? 1.0 : [spec::value $S clock edge] / [spec::value $S supply vdd]}]
     foreach ct $corners {
         lassign $ct corner temp
         set b [bank_result [file join [ng::build_dir results bank_$form] ${top}_${corner}_$temp.tcl] $N]
@@ -106,7 +108,8 @@ proc sc::measure {S form} {
         set note "no extracted result"
         if {$lay ne "" && $ch ne "" && [dict exists $lay extracted_skew $ct]} {
             set x [expr {[dict get $lay extracted_skew $ct] / [dict get $ch Sigma]}]
-            set note [format "extracted cell balance %.3f ps" [expr {[dict get $lay extracted_skew $ct]*1e12}]]
+            set note [format "extracted cell balance %.3f ps (schematic %.3f ps)" [expr {[dict get $lay extracted_skew $ct]*1e12}] \
+                [expr {([dict exists $ch balance_nominal] ? [dict get $ch balance_nominal] : 0.0) * $k2t * 1e12}]]
         }
         lappend out [list skew_extracted ext $ct $x $note]
         set x ""

@@ -7,13 +7,13 @@ set S [spec::load]
 set dir [ng::build_dir tests char]
 
 # --- balance search: seeds and time step ------------------------------------
-# Three decks of 4 mismatched NOR copies: seed 1, seed 2, seed 1 again; and
+# Three decks of 8 mismatched NOR copies (tt_mm at tt/27 C): seed 1, seed 2, seed 1 again; and
 # seed 1 with the largest time step halved.
 set decks [list \
-    [bal::search_deck $S nor $dir seed1 count 4 mismatch 1 seed 1] \
-    [bal::search_deck $S nor $dir seed2 count 4 mismatch 1 seed 2] \
-    [bal::search_deck $S nor $dir seed1again count 4 mismatch 1 seed 1] \
-    [bal::search_deck $S nor $dir seed1half count 4 mismatch 1 seed 1 maxstep 1e-12]]
+    [bal::search_deck $S nor $dir seed1 count 8 mismatch 1 seed 1] \
+    [bal::search_deck $S nor $dir seed2 count 8 mismatch 1 seed 2] \
+    [bal::search_deck $S nor $dir seed1again count 8 mismatch 1 seed 1] \
+    [bal::search_deck $S nor $dir seed1half count 8 mismatch 1 seed 1 maxstep 1e-12]]
 set pts {}
 foreach d $decks r [ng::run_many $decks {lo hi lo_out hi_out unres undec} 0 "seed decks"] {
     lappend pts [lmap p [bal::balance_points $S nor $r] { dict get $p time }]
