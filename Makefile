@@ -70,6 +70,7 @@ characterize: spec layout
 
 entropy: characterize
 	$(STAGE) entropy $(TCLSH) bench/entropy.tcl -form ci
+	$(STAGE) entropy-extracted $(TCLSH) bench/entropy.tcl -form ci_extracted
 
 # the bank laid out whole, checked and extracted, then the bank benches on the
 # schematic banks and the extracted one (bank/bank_build.tcl)

@@ -2,6 +2,8 @@
 # characterization results and report it.
 #
 #   tclsh bench/entropy.tcl -form ci      build/entropy/ci/entropy.txt (read by the spec check)
+#   tclsh bench/entropy.tcl -form ci_extracted   the same for the extracted cells'
+#                                         results (build/results/ci_extracted)
 #   tclsh bench/entropy.tcl -form full    the same for the full form, and docs/entropy.md with
 #                                         its plots and the transistor-level XOR cross-check
 #

@@ -11,6 +11,7 @@
 # the benches wrote under build/ (RASTAB_BUILD):
 #   bank_current, leakage, startup   build/results/bank_<form>/<top>_<corner>_<temp>.tcl
 #   entropy, bank_size               build/entropy/<form>/entropy.txt
+#   entropy (extracted)              build/entropy/<form>_extracted/entropy.txt
 #   skew_mean                        build/results/<form>/<top>_<corner>_<temp>.tcl
 #   cell_area, skew_extracted        build/results/layout/<top>.tcl (the lone cell)
 #   skew_extracted (array)           build/results/bank_layout/<top>.tcl (cells in the bank)
@@ -136,6 +137,19 @@ proc sc::measure {S form} {
         set b [bank_result [file join [ng::build_dir results bank_${form}_extracted] ${top}_${corner}_$temp.tcl] $N]
         lappend out [list bank_current ext $ct [expr {$b ne "" ? [dict get $b i_avg] * 1e6 : ""}] "N = $N, the bank laid out and extracted (R+C)"]
         lappend startup [list ext $ct $b]
+    }
+    # entropy of the extracted cell (its own Monte Carlo and noise skew, make
+    # characterize -view both): tt/27 C in the CI form, every corner in the full
+    set xent [entropy_table ${form}_extracted]
+    foreach ct $xcorners {
+        lassign $ct corner temp
+        set e [expr {[dict exists $xent [list $top $corner $temp]] ? [dict get $xent [list $top $corner $temp]] : ""}]
+        if {$e ne "" && [dict exists $e bank_H_mean] && [dict get $e bank_N] == $N} {
+            set h [expr {min([dict get $e bank_H_mean], [dict get $e bank_H_mean_gauss])}]
+            lappend out [list entropy ext $ct $h [format "N = %d, the extracted cell; 1st-percentile bank %.4f, %.1f %% of banks >= limit" $N [dict get $e bank_H_p01] [expr {100 * [dict get $e bank_yield]}]]]
+        } else {
+            lappend out [list entropy ext $ct "" "no entropy figure of the extracted cell at N = $N"]
+        }
     }
     # bank size: the N the entropy criterion needs, worst corner (-1: not reached)
     set worst ""; set wct ""

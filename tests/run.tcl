@@ -54,7 +54,7 @@ proc report {i} {
             switch $kind { PASS { incr pass } default { incr fail } }
             lappend ::record "[expr {$kind eq "PASS" ? "PASS" : "FAIL"}] $tname"
             puts "  $line"
-            if {[string match *fault* $tname] || [string match *catch* $tname]} { lappend faults [list $name $tname $kind $said] }
+            if {[string match *fault* $tname] || [string match *catch* $tname] || [string match gate_* $tname]} { lappend faults [list $name $tname $kind $said] }
             set said {}
         } elseif {[string trim $line] ne ""} {
             puts "  | $line"

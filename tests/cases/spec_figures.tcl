@@ -35,6 +35,8 @@ return {
                         {{entropy sch ss/-40 FAIL} {entropy sch tt/27 PASS} {entropy sch ss/125 PASS}}
   one_corner_under_min_hot {{entropy sch * {L + 0.005}} {entropy sch ss/125 {L - 0.0001}}}
                         {{entropy sch ss/125 FAIL} {entropy sch tt/27 PASS} {entropy sch ss/-40 PASS}}
+  extracted_min_just_under {{entropy sch * {L + 0.005}} {entropy ext tt/27 {L - 0.0001}}}
+                        {{entropy ext tt/27 FAIL} {entropy sch tt/27 PASS}}
   abs_over_positive     {{skew_mean sch * {L * 0.5}} {skew_mean sch tt/27 {L + 0.005}}}
                         {{skew_mean sch tt/27 FAIL} {skew_mean sch ss/125 PASS} {skew_mean sch ss/-40 PASS}}
   abs_over_negative     {{skew_mean sch * {L * 0.5}} {skew_mean sch ss/-40 {-L - 0.005}}}
