@@ -105,10 +105,12 @@ proc ng::write_deck {dir name text} {
         file copy -force $spinit [file join $dir .spiceinit]
     }
     set deck [file join $dir $name.sp]
-    set fh [open $deck w]
+    # written under a temporary name, then renamed: a reader never sees half a deck
+    set fh [open $deck.tmp w]
     puts $fh $text
     puts $fh ".end"
     close $fh
+    file rename -force $deck.tmp $deck
     return $deck
 }
 

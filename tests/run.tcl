@@ -50,6 +50,7 @@ proc report {i} {
     set said {}
     foreach line [split $out($i) \n] {
         if {[regexp {^(PASS|FAIL|SKIP) (\S+)} $line -> kind tname]} {
+            set tname [string trimright $tname :]
             incr seen
             switch $kind { PASS { incr pass } default { incr fail } }
             lappend ::record "[expr {$kind eq "PASS" ? "PASS" : "FAIL"}] $tname"
@@ -72,12 +73,22 @@ proc report {i} {
     flush stdout
 }
 
+# the longest files start first (the cores stay busy to the end); results are
+# printed in the sorted order
+set long {test_entropy test_characterization test_spec_check test_bank_layout test_layout}
+set order {}
+foreach l $long {
+    set i [lsearch -exact [lmap f $files { file rootname [file tail $f] }] $l]
+    if {$i >= 0} { lappend order $i }
+}
+for {set i 0} {$i < [llength $files]} {incr i} { if {$i ni $order} { lappend order $i } }
+
 set finished 0
 set next 0
 set shown 0
 set n [llength $files]
 while {$shown < $n} {
-    while {$next < $n && $next - $finished < $jobs} { start $next; incr next }
+    while {$next < $n && $next - $finished < $jobs} { start [lindex $order $next]; incr next }
     vwait finished
     # print every finished file at the head of the order
     while {$shown < $n && [info exists rc($shown)]} { report $shown; incr shown }
