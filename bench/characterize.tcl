@@ -196,6 +196,16 @@ proc char::pair_mismatch {S form} {
 # view extracted: the extracted cells (layout/layout.tcl's spec_extracted.tcl):
 # the bank's topology at tt/27 C in the CI form, every cell at every corner in
 # the full form.
+proc char::weight {S combo form} {
+    lassign $combo c corner temp lib view
+    set w 1.0
+    if {$lib ne "combined"} { set w 3.0 }
+    if {[with_sensitivity $S $c $corner $temp $form $lib $view]} { set w 2.5 }
+    if {$view ne "schematic"} { set w 1.5 }
+    if {[dict get $S cells $c kind] ne "latch"} { set w [expr {$w * 1.3}] }
+    return $w
+}
+
 proc char::all {S form {views schematic}} {
     set cells [dict keys [dict get $S cells]]
     set combos {}
@@ -217,6 +227,11 @@ proc char::all {S form {views schematic}} {
         # the model-library cross-check: the bank's topology at tt/27 C with libs.tech/ngspice
         if {$view eq "schematic"} { lappend combos [list [dict get $S bank topology] tt 27 ngspice $view ""] }
     }
+    # the longest runs first, so that the cores stay busy to the end: the other
+    # model library (whole, its load is slow), the cell-corner with the linear
+    # response beside it, the extracted cells, the StrongARM
+    set combos [lsort -decreasing -real -index end [lmap c $combos { list {*}$c [weight $S $c $form] }]]
+    set combos [lmap c $combos { lrange $c 0 end-1 }]
     set cmds {}; set logs {}
     foreach combo $combos {
         lassign $combo c corner temp lib view env
