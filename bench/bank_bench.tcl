@@ -251,15 +251,17 @@ proc bankb::jobs {S form {xnet ""}} {
     if {$xnet ne ""} {
         foreach ct [expr {$form eq "ci" ? {{tt 27}} : $all}] { lappend runs [list $top $n {*}$ct $xnet] }
     }
+    # then the other topologies' banks (the StrongARM's runs longest), the
+    # spec's bank at the form's corners, the small bank last
+    foreach c [lsort -decreasing [dict keys [dict get $S cells]]] {
+        if {$c eq $top} continue
+        foreach ct [expr {$form eq "ci" ? {{tt 27}} : $all}] { lappend runs [list $c $n {*}$ct ""] }
+    }
     variable n_small
     set sizes [expr {$n_small < $n ? [list $n $n_small] : $n}]
     set corners [spec::corner_list $S [expr {$form eq "ci" ? "ci" : "all"}]]
     foreach nb $sizes {
         foreach ct $corners { lappend runs [list $top $nb {*}$ct ""] }
-    }
-    foreach c [dict keys [dict get $S cells]] {
-        if {$c eq $top} continue
-        foreach ct [expr {$form eq "ci" ? {{tt 27}} : $all}] { lappend runs [list $c $n {*}$ct ""] }
     }
     set out {}
     set me [file join $spec::root bench bank_bench.tcl]

@@ -49,7 +49,7 @@ proc ds::write {S form out} {
         "Models: sky130A libs.tech/[dict get $S models lib] (local mismatch from the \`*_mm\` sections; docs/characterization.md" \
         "holds the cross-check against libs.tech/ngspice). Noise: a Gaussian current source per device, its density from" \
         "\`.noise\` of that device at its bias along the release (cyclostationary), never tuned; see bench/noise.tcl." \
-        "Reference: "Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators": Lemma 1 and Eq. 1-5 (entropy model), sect. 2.1 (mirrored latch wiring)." ""]
+        "Reference: *Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators*: Lemma 1 and Eq. 1-5 (entropy model), sect. 2.1 (mirrored latch wiring)." ""]
     # ---- verdict
     lappend L "## Verdict" ""
     if {$fails} {

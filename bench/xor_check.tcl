@@ -23,11 +23,12 @@ source [file join [file dirname [info script]] characterize.tcl]
 namespace eval xorc {
     # cell lists of the banks (the first is a sub-tree of the second) and each
     # cell's skew from its balance point in units of sigma_n: biased cells
-    # (P(Q=1) 0.04 to 0.95) give XOR outputs far from 1/2 (0.885 for N = 2,
-    # 0.196 for N = 4), where the lemma's product is tested hardest and the
-    # standard error of 480 evaluations is 0.015 and 0.018, under 0.02
+    # (P(Q=1) 0.014 to 0.98 as targets) give XOR outputs far from 1/2, where
+    # the lemma's product is tested hardest and the standard error of 480
+    # evaluations stays under 0.02 even if the cells' measured bias falls 20 %
+    # short of its target (N = 4: P(1) about 0.12, standard error 0.015)
     variable banks {{0 1} {0 1 2 3}}
-    variable u {-1.5 1.6 -1.7 1.5}
+    variable u {-2.0 2.1 -2.2 2.0}
     variable mm_seed 3
 }
 

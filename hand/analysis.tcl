@@ -280,7 +280,7 @@ proc ha::report {S T B res out} {
         leakage [list confirmed [format "With the clock stopped, the cells' off-state current is a few off devices per cell (about %.0f pA for one of each size here, per cell), so %d cells stay near %.1f nA; hd cells leak a few pA each (liberty). An enable that parks the bank and gates its supply keeps it far below 50 nA." [expr {$ioff_cells*1e12}] $nbank [expr {$nbank*$ioff_cells*1e9}]]] \
         startup [list confirmed "Enable restarts the clock; the first evaluation resolves within half a period (tau of tens of ps), the XOR tree settles in under 1 ns, and the flop captures it at the next edge: two cycles, within four."] \
         cell_area [list confirmed "12 to 16 devices of 0.4 to 1.3 um width at about 1.5 um^2 each with contacts, plus routing, dummies and a shared tap ring: 25 to 40 um^2. Tight for the StrongARM; the layout measures it."] \
-        entropy [list confirmed "The specification's target (and near AIS-31's 0.997 ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3)); met by choosing N from the measured Monte Carlo spread."] \
+        entropy [list confirmed "The specification's target (and near AIS-31's 0.997 (*Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators*, sect. 3)); met by choosing N from the measured Monte Carlo spread."] \
         skew_mean [list added [format "Derived above: m = %.3f Sigma at N = %d, MNR = %.1f." $m_mean $nbank [dict get $rb mnr]]] \
         skew_extracted [list added [format "Derived above: m = %.3f Sigma at N = %d, MNR = %.1f." $m_ext $nbank [dict get $rb mnr]]]]
     lappend L "## Spec table after the hand analysis" "" \

@@ -1,4 +1,4 @@
-# hand/entropy.tcl -- the entropy model of Bahrami et al. ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3,
+# hand/entropy.tcl -- the entropy model of ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3,
 # Eq. 1-5 and Lemma 1) in Tcl, for the hand analysis and the spec derivation.
 # The full model, with the recompute from measured distributions, is model/entropy.py.
 

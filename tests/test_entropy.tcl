@@ -141,8 +141,8 @@ foreach key [lsort [dict keys $t]] {
 # --- transistor-level cross-check ------------------------------------------------
 source [file join $tl_root bench xor_check.tcl]
 set top [dict get $S bank topology]
-# 4 decks of 120 evaluations (480 in all)
-set raw [xorc::simulate $S $top 120 4]
+# 480 evaluations in all, in 4 decks of 120
+set raw [xorc::simulate $S $top 480 4]
 foreach b [xorc::evaluate $raw] {
     test xor_bank_N[dict get $b N]_matches_piling_up {
         puts "  [xorc::summary $b]"
