@@ -30,6 +30,11 @@ namespace eval xorc {
     variable banks {{0 1} {0 1 2 3}}
     variable u {-2.0 2.1 -2.2 2.0}
     variable mm_seed 3
+    # the transient's largest step: inside each release's noise window the
+    # sources' own points (every noise::ts) set the steps; between windows the
+    # cells are at rest or settled and the step may grow to this (a test holds
+    # every outcome to the run with noise::ts everywhere)
+    variable maxstep 50e-12
 }
 
 proc xorc::hd_spice {} {
@@ -80,7 +85,7 @@ proc xorc::deck {S cell dir name cycles noise_seed sig_knob prof} {
     for {set k 0} {$k < $cycles} {incr k} { lappend cyc c$k }
     lappend ctl "let const.kv = (lo + hi)/2 + uu * $sig_knob" "alter VNSC dc = 1" \
         [bal::init_lines $n undx {*}$cyc] [bal::apply_lines $S $cell $o] \
-        "tran $::noise::ts [expr {$t0 + ($cycles - 1) * $period + $period / 2 - 0.3e-9 + 20e-12}] 0 $::noise::ts"
+        "tran $::noise::ts [expr {$t0 + ($cycles - 1) * $period + $period / 2 - 0.3e-9 + 20e-12}] 0 $::xorc::maxstep"
     for {set k 0} {$k < $cycles} {incr k} {
         set tj [expr {$t0 + $k * $period + $nskew::tjudge}]
         for {set i 0} {$i < $n} {incr i} {

@@ -151,6 +151,17 @@ foreach b [xorc::evaluate $raw] {
         if {![dict get $b ok]} { return "measured [dict get $b meas], predicted [dict get $b pred]" }
     }
 }
+# the larger step between noise windows changes no outcome: 16 evaluations in
+# one deck with the step held at noise::ts everywhere, and with xorc::maxstep
+test xor_quiet_step_keeps_every_outcome {
+    set keep $xorc::maxstep
+    set xorc::maxstep $::noise::ts
+    set fine [xorc::simulate $S $top 16 1]
+    set xorc::maxstep $keep
+    set coarse [xorc::simulate $S $top 16 1]
+    puts "  16 evaluations, largest step $::noise::ts s and $keep s: [expr {$fine eq $coarse ? "the same outcomes" : "DIFFERENT outcomes"}]"
+    if {$fine ne $coarse} { return "the outcomes differ: $fine / $coarse" }
+}
 test xor_check_catches_inverted_tree {
     # planted fault: the same cycles with the trees' outputs read inverted (an XNOR tree)
     foreach b [xorc::evaluate $raw 1] {

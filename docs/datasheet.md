@@ -6,12 +6,12 @@ Bank: **NOR SR latch**, N = 64 cells, 100.0 MHz, 1.8 V.
 Models: sky130A libs.tech/combined (local mismatch from the `*_mm` sections; docs/characterization.md
 holds the cross-check against libs.tech/ngspice). Noise: a Gaussian current source per device, its density from
 `.noise` of that device at its bias along the release (cyclostationary), never tuned; see bench/noise.tcl.
-Reference: "Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators": Lemma 1 and Eq. 1-5 (entropy model), sect. 2.1 (mirrored latch wiring).
+Reference: *Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators*: Lemma 1 and Eq. 1-5 (entropy model), sect. 2.1 (mirrored latch wiring).
 
 ## Verdict
 
-The spec check (ci form) finds **8 row(s) failing**: bank_current, bank_size, entropy. The limits are the brief's and
-stay as they are; the figures behind each failing row are in the tables below.
+The spec check (ci form) finds **8 row(s) not met**: bank_current, bank_size, entropy. The limits are the
+specification's and stay as they are; the figures behind each row not met are in the tables below.
 
 ## The three topologies
 
@@ -35,7 +35,7 @@ Cell figures at tt/27 C; N needed by the spec's criterion (yield99) at its worst
 | energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 105.4 |
 | bank supply current at N = 64, schematic (uA) | 325 | 322 | 409 |
 | energy per output bit at N = 64, schematic (pJ) | 5.86 | 5.8 | 7.36 |
-| cell area (um^2) | 35.74 | 35.06 | 43.87 |
+| cell area (um^2) | 38.79 | 38.09 | 47.24 |
 | bank leakage at N = 64, enable low, clock stopped (nA) | 46.32 | 64.48 | 66.28 |
 | first valid bit after enable (cycles) | 1 | 1 | 1 |
 | extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 2303 |
@@ -57,29 +57,30 @@ and the energy move with the device sizes, and what the bank of its best variant
 ## Spec table (nor bank, N = 64)
 
 ```
-row             view  corner   limit            brief                    measured       margin         result note
+row             view  corner   limit            as stated                measured       margin         result note
 bank_current    sch   tt/27    <= 200 uA        200 uA                   325.5 uA       -125.5 uA      FAIL   N = 64
 entropy         sch   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9751 bit     -0.01485 bit   FAIL   N = 64; 1st-percentile bank 0.5802, 73.8 % of banks >= limit
-skew_mean       sch   tt/27    |x|<= 0.58 Sigma (not in the brief)       0.09653 Sigma  0.4835 Sigma   PASS   mean 0.227 ps, Sigma 2.353 ps, 40 samples
-skew_extracted  ext   tt/27    |x|<= 0.82 Sigma (not in the brief)       0.0747 Sigma   0.7453 Sigma   PASS   extracted cell balance 0.176 ps
-skew_extracted  array tt/27    |x|<= 0.82 Sigma (not in the brief)       0.1311 Sigma   0.6889 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.309 ps
+skew_mean       sch   tt/27    |x|<= 0.57 Sigma (added row)              0.09653 Sigma  0.4735 Sigma   PASS   mean 0.227 ps, Sigma 2.353 ps, 40 samples
+skew_extracted  ext   tt/27    |x|<= 0.81 Sigma (added row)              0.0747 Sigma   0.7353 Sigma   PASS   extracted cell balance 0.176 ps (schematic 0.000 ps)
+skew_extracted  array tt/27    |x|<= 0.81 Sigma (added row)              0.1311 Sigma   0.6789 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.309 ps
 bank_current    sch   ss/125   <= 200 uA        200 uA                   328 uA         -128 uA        FAIL   N = 64
 entropy         sch   ss/125   >= 0.99 bit      0.99 bit at every corner 0.987 bit      -0.00297 bit   FAIL   N = 64; 1st-percentile bank 0.7229, 85.6 % of banks >= limit
-skew_mean       sch   ss/125   |x|<= 0.58 Sigma (not in the brief)       0.09686 Sigma  0.4831 Sigma   PASS   mean 0.242 ps, Sigma 2.501 ps, 40 samples
-skew_extracted  ext   ss/125   |x|<= 0.82 Sigma (not in the brief)       0.0703 Sigma   0.7497 Sigma   PASS   extracted cell balance 0.176 ps
-skew_extracted  array ss/125   |x|<= 0.82 Sigma (not in the brief)       0.1265 Sigma   0.6935 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.316 ps
+skew_mean       sch   ss/125   |x|<= 0.57 Sigma (added row)              0.09686 Sigma  0.4731 Sigma   PASS   mean 0.242 ps, Sigma 2.501 ps, 40 samples
+skew_extracted  ext   ss/125   |x|<= 0.81 Sigma (added row)              0.0703 Sigma   0.7397 Sigma   PASS   extracted cell balance 0.176 ps (schematic 0.000 ps)
+skew_extracted  array ss/125   |x|<= 0.81 Sigma (added row)              0.1265 Sigma   0.6835 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.316 ps
 bank_current    sch   ss/-40   <= 200 uA        200 uA                   284.1 uA       -84.12 uA      FAIL   N = 64
 entropy         sch   ss/-40   >= 0.99 bit      0.99 bit at every corner 0.8434 bit     -0.1466 bit    FAIL   N = 64; 1st-percentile bank 0.0629, 47.1 % of banks >= limit
-skew_mean       sch   ss/-40   |x|<= 0.58 Sigma (not in the brief)       0.0889 Sigma   0.4911 Sigma   PASS   mean 0.234 ps, Sigma 2.632 ps, 40 samples
-skew_extracted  ext   ss/-40   |x|<= 0.82 Sigma (not in the brief)       0.08163 Sigma  0.7384 Sigma   PASS   extracted cell balance 0.215 ps
-skew_extracted  array ss/-40   |x|<= 0.82 Sigma (not in the brief)       0.03414 Sigma  0.7859 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.090 ps
+skew_mean       sch   ss/-40   |x|<= 0.57 Sigma (added row)              0.0889 Sigma   0.4811 Sigma   PASS   mean 0.234 ps, Sigma 2.632 ps, 40 samples
+skew_extracted  ext   ss/-40   |x|<= 0.81 Sigma (added row)              0.08163 Sigma  0.7284 Sigma   PASS   extracted cell balance 0.215 ps (schematic 0.000 ps)
+skew_extracted  array ss/-40   |x|<= 0.81 Sigma (added row)              0.03414 Sigma  0.7759 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.090 ps
 bank_current    ext   tt/27    <= 200 uA        200 uA                   575.7 uA       -375.7 uA      FAIL   N = 64, the bank laid out and extracted (R+C)
-bank_size       sch   ss/-40   <= 64 cells      64 cells                 inf cells      -inf cells     FAIL   required by bank.criterion yield99; spec N = 64; ABOVE the spec's N
+entropy         ext   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9919 bit     0.001866 bit   PASS   N = 64, the extracted cell; 1st-percentile bank 0.8109, 89.9 % of banks >= limit
+bank_size       sch   ss/-40   <= 64 cells      64 cells                 > nmax         -              FAIL   required by bank.criterion yield99; spec N = 64
 leakage         sch   tt/27    <= 50 nA         50 nA at tt/27 C         46.32 nA       3.683 nA       PASS   clock stopped; 1.19 uA with the clock running
 leakage         ext   tt/27    <= 50 nA         50 nA at tt/27 C         47.25 nA       2.753 nA       PASS   clock stopped; 2.12 uA with the clock running
 startup         sch   tt/27    <= 4 cycles      4 clock cycles           1 cycles       3 cycles       PASS   worst corner
 startup         ext   tt/27    <= 4 cycles      4 clock cycles           1 cycles       3 cycles       PASS   worst corner
-cell_area       lay            <= 40 um^2       40 um^2                  35.74 um^2     4.262 um^2     PASS   layout bounding box of nor
+cell_area       lay            <= 40 um^2       40 um^2                  38.79 um^2     1.21 um^2      PASS   KLayout box of the GDS of nor
 spec check: 8 row(s) FAIL
 ```
 
