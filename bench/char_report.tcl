@@ -21,12 +21,15 @@ proc crep::load_dir {dir} {
     return $rs
 }
 
-# Pair mismatch of a 1/0.15 um nfet measured by `characterize` for a library.
-proc crep::pair {form lib} {
+# Pair mismatch measured by `characterize` for a library: the 1/0.15 um nfet
+# (key lib) and, where it was measured, the 1.3/0.15 um pfet (key lib_p).
+proc crep::pair {form lib {key ""}} {
     set f [file join [ng::build_dir results ${form}_ngspice] pairs.tcl]
     if {![file readable $f]} { ng::die "no pair-mismatch results $f" }
     set fh [open $f]; set d [read $fh]; close $fh
-    format "%.1f mV" [expr {[dict get $d $lib] * 1e3}]
+    set k [expr {$key eq "" ? $lib : "${lib}_$key"}]
+    if {![dict exists $d $k]} { return "" }
+    format "%.1f mV" [expr {[dict get $d $k] * 1e3}]
 }
 
 proc crep::ps {x} { format %.3f [expr {$x * 1e12}] }
@@ -103,8 +106,13 @@ proc crep::write {S form out} {
                     lappend L "| library | Sigma (ps) | sigma_n (fs) | MNR |" "|---|---|---|---|" \
                         [format "| libs.tech/combined | %s | %s | %.1f (%.1f..%.1f) |" [ps [dict get $r Sigma]] [fs [dict get $r sigma_n]] [dict get $r mnr] [dict get $r mnr_lo] [dict get $r mnr_hi]] \
                         [format "| libs.tech/ngspice | %s | %s | %.1f (%.1f..%.1f) |" [ps [dict get $x Sigma]] [fs [dict get $x sigma_n]] [dict get $x mnr] [dict get $x mnr_lo] [dict get $x mnr_hi]] "" \
-                        [format "%s at %s/%s C. The two libraries carry different local-mismatch coefficients: a 1/0.15 um nfet pair has %s of Vgs sigma with libs.tech/combined and %s with libs.tech/ngspice (200 pairs each, this run). Sigma, and with it MNR and N, differ by %.2fx between them. rastab signs off with libs.tech/combined: it has the larger mismatch, so the N chosen from it is on the safe side, and it is the library every other figure here uses. The noise (sigma_n) moves far less between the libraries than the mismatch does." \
-                            $c [dict get $x corner] [dict get $x temp] [pair $form combined] [pair $form ngspice] [expr {[dict get $r Sigma] / [dict get $x Sigma]}]] ""
+                        [format "%s at %s/%s C. The two libraries carry different local-mismatch coefficients: a pair of 1/0.15 um nfets has %s of Vgs sigma with libs.tech/combined and %s with libs.tech/ngspice%s (200 pairs each, this run). The cell's Sigma with libs.tech/ngspice is %.2f times that with libs.tech/combined, its MNR %.2f times, and N grows about in proportion." \
+                            $c [dict get $x corner] [dict get $x temp] [pair $form combined] [pair $form ngspice] \
+                            [expr {[pair $form combined p] ne "" ? ", a pair of 1.3/0.15 um pfets [pair $form combined p] and [pair $form ngspice p]" : ""}] \
+                            [expr {[dict get $x Sigma] / [dict get $r Sigma]}] [expr {[dict get $x mnr] / [dict get $r mnr]}]] "" \
+                        [expr {[dict get $x mnr] > [dict get $r mnr] ? \
+                            "rastab signs off with libs.tech/combined, the kit's current model set (one continuous model over the device sizes, with the mismatch coefficients the kit maintains; libs.tech/ngspice is the older set of discrete size bins). It is not the conservative choice for this cell: with libs.tech/ngspice the cell's mismatch, and the N it needs, come out larger, and a bank sized from libs.tech/combined would fall short of 0.99 bit if silicon followed the older set. The noise (sigma_n) moves far less between the libraries than the mismatch does." : \
+                            "rastab signs off with libs.tech/combined, the kit's current model set (one continuous model over the device sizes, with the mismatch coefficients the kit maintains; libs.tech/ngspice is the older set of discrete size bins); here it also gives the larger MNR, so the N chosen from it is on the safe side. The noise (sigma_n) moves far less between the libraries than the mismatch does."}] ""
                 }
             }
         }

@@ -135,7 +135,7 @@ proc char::one {S cell corner temp form {lib combined} {view schematic}} {
         Sigma $Sigma Sigma_lo [dict get $st sigma_lo] Sigma_hi [dict get $st sigma_hi] \
         shapiro_p [dict get $st shapiro_p] skew [dict get $st skew] kurtosis [dict get $st kurtosis] \
         sigma_n $sn sigma_n_lo [dict get $ns sigma_lo_t] sigma_n_hi [dict get $ns sigma_hi_t] \
-        noise_mu [dict get $ns mu_t] probit_chi2 [dict get $ns chi2] probit_dof [dict get $ns dof] \
+        noise_mu [dict get $ns mu_t] noise_mu_lo [bal::to_time $S $cell [dict get $ns mu_lo]] noise_mu_hi [bal::to_time $S $cell [dict get $ns mu_hi]] probit_chi2 [dict get $ns chi2] probit_dof [dict get $ns dof] \
         evaluations [dict get $ns evaluations] \
         mnr [expr {$Sigma / $sn}] \
         mnr_lo [expr {[dict get $st sigma_lo] / [dict get $ns sigma_hi_t]}] \
@@ -172,23 +172,26 @@ proc char::summary_line {r} {
         [dict get $r mnr] [dict get $r mnr_lo] [dict get $r mnr_hi] [dict get $r shapiro_p] [dict get $r seconds]
 }
 
-# The two model libraries' local mismatch on one device pair (1/0.15 um nfet,
-# 200 pairs, seed 1): build/results/<form>_ngspice/pairs.tcl.
+# The two model libraries' local mismatch on device pairs (1/0.15 um nfet and
+# 1.3/0.15 um pfet, 200 pairs each, seed 1): build/results/<form>_ngspice/pairs.tcl,
+# keys <lib> (nfet) and <lib>_p (pfet).
 proc char::pair_mismatch {S form} {
     set out [dict create]
     set decks {}
     foreach lib {combined ngspice} {
         set L $S
         dict set L models lib $lib
-        lappend decks [hand::mm_deck $L {{n 1.0 0.15}} [ng::build_dir char pairs_$lib]]
+        lappend decks [hand::mm_deck $L {{n 1.0 0.15} {p 1.3 0.15}} [ng::build_dir char pairs_$lib]]
     }
-    foreach lib {combined ngspice} d $decks r [ng::run_many $decks {sigpair_0} 2 "pair mismatch"] {
+    foreach lib {combined ngspice} d $decks r [ng::run_many $decks {sigpair_0 sigpair_1} 2 "pair mismatch"] {
         dict set out $lib [dict get $r sigpair_0]
+        dict set out ${lib}_p [dict get $r sigpair_1]
     }
     set f [file join [result_dir $form ngspice] pairs.tcl]
     set fh [open $f w]; puts $fh $out; close $fh
-    puts [format "pair mismatch (1/0.15 um nfet): combined %.1f mV, ngspice %.1f mV" \
-        [expr {[dict get $out combined]*1e3}] [expr {[dict get $out ngspice]*1e3}]]
+    puts [format "pair mismatch: nfet 1/0.15 um combined %.1f mV, ngspice %.1f mV; pfet 1.3/0.15 um combined %.1f mV, ngspice %.1f mV" \
+        [expr {[dict get $out combined]*1e3}] [expr {[dict get $out ngspice]*1e3}] \
+        [expr {[dict get $out combined_p]*1e3}] [expr {[dict get $out ngspice_p]*1e3}]]
 }
 
 # Every cell at every corner of the form, one process each, nproc at a time,
@@ -221,11 +224,14 @@ proc char::all {S form {views schematic}} {
             # balance skew and energy are measured by make layout and nominal)
             if {$form eq "ci"} { set corners {{tt 27}}; set vcells [list [dict get $S bank topology]] }
         }
-        foreach ct $corners {
-            foreach c $vcells { lappend combos [list $c {*}$ct combined $view $env] }
+        foreach c $vcells {
+            set cc [expr {$view eq "extracted" && $form eq "ci" ? $corners : [spec::cell_corners $S $c $form]}]
+            foreach ct $cc { lappend combos [list $c {*}$ct combined $view $env] }
         }
-        # the model-library cross-check: the bank's topology at tt/27 C with libs.tech/ngspice
-        if {$view eq "schematic"} { lappend combos [list [dict get $S bank topology] tt 27 ngspice $view ""] }
+        # the model-library cross-check: the bank's topology at tt/27 C with
+        # libs.tech/ngspice, in the full form (the CI form compares the two
+        # libraries' device-pair mismatch, char::pair_mismatch)
+        if {$view eq "schematic" && $form eq "full"} { lappend combos [list [dict get $S bank topology] tt 27 ngspice $view ""] }
     }
     # the longest runs first, so that the cores stay busy to the end: the other
     # model library (whole, its load is slow), the cell-corner with the linear

@@ -74,7 +74,7 @@ proc ds::write {S form out} {
         set nomx [res nominal_extracted.tcl]
         # the worst CI corner: the largest N needed (-1, not reached, is the worst)
         set worst ""; set wct ""; set mnrw ""
-        foreach ct [spec::corner_list $S ci] {
+        foreach ct [spec::cell_corners $S $c $form] {
             set n [n_needed $S [get $ent [list $c {*}$ct]]]
             set m [get [res $form ${c}_[join $ct _].tcl] mnr]
             if {$m ne "" && ($mnrw eq "" || $m > $mnrw)} { set mnrw $m }

@@ -17,6 +17,7 @@
 #   tclsh bench/noise_skew.tcl ?-cell nor? ?-corner tt? ?-temp 27?
 
 source [file join [file dirname [info script]] noise.tcl]
+source [file join [file dirname [info script]] .. hand entropy.tcl]
 
 namespace eval nskew {
     variable points 21
@@ -187,6 +188,46 @@ if {[info exists argv0] && [file tail $argv0] eq "noise_skew.tcl"} {
         [dict get $o cell] [dict get $o corner] [dict get $o temp] \
         [expr {[dict get $r sigma_t]*1e15}] [expr {[dict get $r sigma_lo_t]*1e15}] [expr {[dict get $r sigma_hi_t]*1e15}] \
         [expr {[dict get $r mu_t]*1e15}] [dict get $r chi2] [dict get $r dof]]
+}
+
+# The probit fit's independent check: P(Q=1) at knob values the fit did not
+# use (mu +- 0.65 sigma_n, between its grid points), `reps` fresh evaluations
+# each (their own noise seeds), against Phi((x - mu) / sigma_n) of the fit.
+# r: a characterization result (bench/characterize.tcl); shift (time) moves the
+# fit's mu before the prediction (planted faults). holdout_run evaluates;
+# holdout_judge returns the verdict and one dict per point {z knob n ones meas
+# pred se ok}: |meas - pred| within three standard errors (binomial, and the
+# fit's own uncertainty in mu and sigma_n).
+proc nskew::holdout_run {S cell corner temp r {reps 120} {tag holdout}} {
+    set mu [bal::to_knob $S $cell [dict get $r noise_mu]]
+    set sg [bal::to_knob $S $cell [dict get $r sigma_n]]
+    set fh [open [dict get $r noise_profile]]; set prof [read $fh]; close $fh
+    set zs {-0.65 0.65}
+    set knobs [lmap z $zs { expr {$mu + $z * $sg} }]
+    set dir [ng::build_dir noise_skew $tag ${corner}_$temp]
+    set ones [evaluate $S $cell $dir ${cell}_holdout $knobs $reps $prof 7 $corner $temp]
+    dict create knobs $knobs ones $ones reps $reps
+}
+proc nskew::holdout_judge {S cell r run {shift 0.0}} {
+    set mu [expr {[bal::to_knob $S $cell [dict get $r noise_mu]] + [bal::to_knob $S $cell $shift]}]
+    set sg [bal::to_knob $S $cell [dict get $r sigma_n]]
+    set se_mu [expr {[bal::to_knob $S $cell [expr {[dict get $r noise_mu_hi] - [dict get $r noise_mu_lo]}]] / (2 * 1.96)}]
+    set se_sg [expr {[bal::to_knob $S $cell [expr {[dict get $r sigma_n_hi] - [dict get $r sigma_n_lo]}]] / (2 * 1.96)}]
+    set reps [dict get $run reps]
+    set out {}
+    set ok 1
+    foreach k [dict get $run knobs] o [dict get $run ones] {
+        set z [expr {($k - $mu) / $sg}]
+        set pred [ent::Phi $z]
+        set meas [expr {double($o) / $reps}]
+        set dens [expr {exp(-$z * $z / 2) / sqrt(2 * acos(-1))}]
+        set se_pred [expr {$dens * sqrt(($se_mu / $sg) ** 2 + ($z * $se_sg / $sg) ** 2)}]
+        set se [expr {sqrt(max($pred * (1 - $pred), 1.0 / $reps) / $reps + $se_pred ** 2)}]
+        set good [expr {abs($meas - $pred) <= 3 * $se}]
+        if {!$good} { set ok 0 }
+        lappend out [dict create z $z knob $k n $reps ones $o meas $meas pred $pred se $se ok $good]
+    }
+    list $ok $out
 }
 
 # Lag-1 correlation of successive outcomes of the same copy, pooled over the

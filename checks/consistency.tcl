@@ -88,12 +88,11 @@ proc cons::decks {S dir} {
 
 # The characterization results of a form: each at one of its corners.
 proc cons::results {S form} {
-    set want [spec::corner_list $S [expr {$form eq "ci" ? "ci" : "all"}]]
     set out {}
     foreach f [glob -nocomplain -directory [ng::build_dir results $form] *.tcl] {
         if {![regexp {^([a-z]+)_([a-z]+)_(-?\d+)\.tcl$} [file tail $f] -> cell corner temp]} continue
         if {![dict exists $S cells $cell]} { lappend out "$f: no cell '$cell' in the spec"; continue }
-        if {[list $corner $temp] ni $want} { lappend out "$f: $corner/$temp is not a corner of the $form form" }
+        if {[list $corner $temp] ni [spec::cell_corners $S $cell $form]} { lappend out "$f: $corner/$temp is not a corner of $cell in the $form form" }
     }
     return $out
 }

@@ -34,72 +34,138 @@ proc ha::dev {T type w l} {
 proc ha::d {T type w l q} { dict get [dev $T $type $w $l] $q }
 
 # --- SR latches -------------------------------------------------------------
-# After release the two gates are cross-coupled inverters. The regenerating
-# device of each half is the feedback device on input B; the other device of
-# the series stack is fully on and roughly halves the stack's transconductance.
-#   NOR:  pull-down NA2 (single), pull-up PA1+PA2 (series)
-#   NAND: pull-up PA2 (single), pull-down NA1+NA2 (series)
-proc ha::latch {S T cell} {
+# After release the two gates are cross-coupled inverters; tau comes from the
+# cell's metastable operating point (ha::tau_latch below).
+#   NOR (rest 1, released to 0): the pull-up stacks conduct: input PMOS (inner,
+#        gate S/R) in series with the feedback PMOS (outer, gate the other
+#        node); feedback NMOS and input NMOS in parallel to VGND.
+#   NAND (rest 0, released to 1): the same with the types exchanged.
+# The balance skew: the release is a race of the two nodes, each pulled by its
+# conducting stack as the stack's input device turns on along the release edge
+# (VDD in t_edge). A threshold offset dVt of that input device moves its node's
+# start by dVt t_edge / VDD (weight 1); the feedback device in the same stack is
+# in series with it at a larger overdrive and changes the stack current, and so
+# the node's timing, by about two thirds as much (weight 2/3); the feedback
+# device of the other type conducts only once the other node has passed its
+# threshold, half-way through the race (weight 1/2); the input device of the
+# other type is being turned off by the same edge and leaves the node before
+# the race (weight 0). Both halves carry each role, so the pair sigma (of the
+# Vgs difference of two devices) is the figure per role:
+#   Sigma = (t_edge / VDD) sqrt(sum over roles (w sigma_pair)^2).
+# The noise: kT/C of both nodes (gamma times), referred to time the same way.
+proc ha::latch {S T M cell} {
     variable kT; variable cwire; variable gamma
     set vdd [spec::value $S supply vdd]
     set edge [spec::value $S clock edge]
     foreach k {wn wp l bwn bwp} { set $k [spec::value $S cells $cell sizes $k] }
     set cload [ng::hd_pin_cap xor2_1 A]
-    if {$cell eq "nor"} {
-        set single n; set sw $wn; set stack p; set stw $wp
+    if {[dict get $S cells $cell rest] == 1} {
+        set stack p; set stw $wp; set other n; set ow $wn
     } else {
-        set single p; set sw $wp; set stack n; set stw $wn
+        set stack n; set stw $wn; set other p; set ow $wp
     }
-    # regenerating node: drains of both devices of its own gate on that node
-    # (three drains: the two parallel devices and the inner stack device),
-    # the other half's feedback gates, its buffer's gates, wiring
-    set c_node [expr {2 * [d $T $single $sw $l cdj] + [d $T $stack $stw $l cdj] \
+    # regenerating node at VDD/2 figures (for the switching energy): drains of
+    # the three devices on the node, the other half's feedback gates, the
+    # buffer's gates, wiring
+    set c_node [expr {2 * [d $T $other $ow $l cdj] + [d $T $stack $stw $l cdj] \
         + [d $T n $wn $l cgg] + [d $T p $wp $l cgg] \
         + [d $T n $bwn $l cgg] + [d $T p $bwp $l cgg] + $cwire}]
-    set gm_s [d $T $single $sw $l gm]
-    set gm_st [expr {[d $T $stack $stw $l gm] / 2.0}]
-    set gm [expr {$gm_s + $gm_st}]
-    set go [expr {[d $T $single $sw $l gds] + [d $T $stack $stw $l gds] / 2.0}]
-    set tau [expr {$c_node / ($gm - $go)}]
-    # at the metastable point both halves carry the crowbar current I_m; the
-    # released node moves at about I_m / C when it passes that point
-    set i_m [d $T $single $sw $l id]
-    set sr [expr {$i_m / $c_node}]
-    # mismatch: the regenerating pair's Vth offset, weighted by its share of
-    # gm; the stack pair's offset is shared by two devices (1/sqrt 2 each)
-    set s_single [d $T $single $sw $l sig_pair]
-    set s_stack [expr {[d $T $stack $stw $l sig_pair]}]
-    set vos [expr {sqrt(pow($gm_s * $s_single, 2) + pow($gm_st * $s_stack, 2) / 2.0) / $gm}]
-    # the input devices (A inputs) switch at their threshold on the release
-    # edge: a Vth offset delta moves that instant by delta * t_edge / VDD
-    set s_in [expr {sqrt(pow([d $T n $wn $l sig_pair], 2) + pow([d $T p $wp $l sig_pair], 2)) / sqrt(2.0)}]
-    set sig_t_latch [expr {$vos / $sr}]
-    set sig_t_in [expr {$s_in * $edge / $vdd}]
+    set X [tau_latch $S $cell $M]
+    set tau [dict get $X tau]
+    set sr [expr {$vdd / $edge}]
+    # mismatch: the race's weights per role
+    set s_stack [d $T $stack $stw $l sig_pair]
+    set s_other [d $T $other $ow $l sig_pair]
+    set sig_t_in [expr {$s_stack * $edge / $vdd}]
+    set vos [expr {sqrt((2.0 / 3.0 * $s_stack) ** 2 + (0.5 * $s_other) ** 2)}]
+    set sig_t_latch [expr {$vos * $edge / $vdd}]
     set Sigma [expr {sqrt($sig_t_latch ** 2 + $sig_t_in ** 2)}]
-    # noise: thermal noise of both regenerating nodes, kT/C each (times gamma),
-    # seen as a differential voltage when the nodes pass the metastable point
-    set vn [expr {sqrt(2.0 * $gamma * $kT / $c_node)}]
+    set vn [expr {sqrt(2.0 * $gamma * $kT / [dict get $X c_meta])}]
     set sigma_n [expr {$vn / $sr}]
     # energy per evaluation: one regenerating node charged and reset, one
     # buffer output (with its xor2 load) discharged and recharged, the S and R
-    # input gates driven by the clock, and the crowbar current I_m for the
-    # resolution time of a typical cell (offset of one Sigma).
+    # input gates driven by the clock, and the crowbar current of the
+    # metastable point for the resolution time of a typical cell (offset of
+    # one Sigma).
+    set i_m [dict get $M [expr {[dict get $S cells $cell rest] == 1 ? "xna2" : "xpa2"}] id]
     set c_out [expr {[d $T n $bwn $l cdj] + [d $T p $bwp $l cdj] + $cload}]
     set c_in [expr {2 * ([d $T n $wn $l cgg] + [d $T p $wp $l cgg])}]
     set t_res [expr {$tau * log($vdd / ($sr * $Sigma))}]
     set e_sw [expr {($c_node + $c_out + $c_in) * $vdd * $vdd}]
     set e_sc [expr {2 * $vdd * $i_m * $t_res}]
-    dict create c_node $c_node gm $gm tau $tau sr $sr vos $vos s_in $s_in \
+    dict create c_node $c_node c_meta [dict get $X c_meta] gm [dict get $X gm_meta] v_meta [dict get $X v_meta] \
+        tau $tau sr $sr vos $vos s_in $s_stack \
         sig_t_latch $sig_t_latch sig_t_in $sig_t_in Sigma $Sigma vn $vn sigma_n $sigma_n \
         mnr [expr {$Sigma / $sigma_n}] t_res $t_res e_sw $e_sw e_sc $e_sc e [expr {$e_sw + $e_sc}] \
-        native [format "%.1f mV at the node" [expr {$vos * 1e3}]]
+        native [format "%.1f mV at the release edge" [expr {sqrt($vos ** 2 + $s_stack ** 2) * 1e3}]]
+}
+
+# --- regeneration time constant at the metastable operating point ------------
+# tau = C / (gm - go) of one regenerating node in the differential mode, with
+# the device figures of the cell's metastable operating point (hand::meta_op):
+#   C: the drain junctions on the node, the gates it drives (their Cgg holds
+#      their overlap once), and the overlaps the differential swing adds: the
+#      cross-coupled gate-drain overlaps seen twice (the far side moves the
+#      other way: 2 (Cc_a + Cc_b) on the node, Cc_b of it already in a Cgg),
+#      the overlaps of gates on the node whose drains swing the other way (the
+#      other half's stack device, the output buffer) once more, and the drain
+#      overlaps of devices whose gates are quiet (inputs, precharge) once.
+#   gm: the feedback device on the rail plus the stack's feedback device,
+#      degenerated by the device between it and the node (its source node has
+#      capacitance Cm, so the degeneration grows with the rate s = 1/tau:
+#      gm_f g_i / (g_i + gm_f + gds_f + s Cm), solved for tau by iteration).
+#   go: the output conductances on the node.
+proc ha::tau_solve {c g0 gm_f gds_f g_i cm go} {
+    set tau [expr {$c / ($g0 + $gm_f - $go)}]
+    for {set k 0} {$k < 50} {incr k} {
+        set gf [expr {$gm_f * $g_i / ($g_i + $gm_f + $gds_f + $cm / $tau)}]
+        set tau [expr {$c / ($g0 + $gf - $go)}]
+    }
+    list $tau $gf
+}
+proc ha::tau_latch {S cell M} {
+    set nor [expr {[dict get $S cells $cell rest] == 1}]
+    # roles in half a (netlist instance names, cells/*/<cell>.spice)
+    if {$nor} {
+        lassign {xna2 xpa1 xpa2 xna1 xnb2 xpb1 xpqn xnqn} fb stf stin oin fbb stfb bufp bufn
+    } else {
+        lassign {xpa2 xna1 xna2 xpa1 xpb2 xnb1 xpq xnq} fb stf stin oin fbb stfb bufp bufn
+    }
+    proc q {M d k} { dict get $M $d $k }
+    set c [expr {[q $M $fb capbd] + [q $M $stin capbd] + [q $M $oin capbd] \
+        + [q $M $fbb cgg] + [q $M $stfb cgg] + [q $M $bufp cgg] + [q $M $bufn cgg] \
+        + [q $M $oin cgdo] + [q $M $stin cgdo] \
+        + 2 * [q $M $fb cgdo] + [q $M $fbb cgdo] \
+        + [q $M $stfb cgdo] + [q $M $bufp cgdo] + [q $M $bufn cgdo]}]
+    set cm [expr {[q $M $stf capbd] + [q $M $stin capbs] + [q $M $stin cgdo]}]
+    set g_i [expr {[q $M $stin gm] + [q $M $stin gds]}]
+    set go [expr {[q $M $fb gds] + [q $M $oin gds] + [q $M $stin gds] * [q $M $stf gds] / ($g_i + [q $M $stf gds])}]
+    lassign [tau_solve $c [q $M $fb gm] [q $M $stf gm] [q $M $stf gds] $g_i $cm $go] tau gf
+    dict create c_meta $c gm_meta [expr {[q $M $fb gm] + $gf}] go_meta $go tau $tau \
+        v_meta [dict get $M v_xa]
+}
+proc ha::tau_sa {S M} {
+    proc q {M d k} { dict get $M $d $k }
+    # node xa: latch NMOS xna (source pa), latch PMOS xpa, precharge xrxa,
+    # dummy xdnxa; gates on xa: xnb, xpb, the buffer xpq/xnq
+    set c [expr {[q $M xna capbd] + [q $M xpa capbd] + [q $M xrxa capbd] + [q $M xdnxa capbd] \
+        + [q $M xnb cgg] + [q $M xpb cgg] + [q $M xpq cgg] + [q $M xnq cgg] \
+        + [q $M xrxa cgdo] + [q $M xdnxa cgdo] \
+        + 2 * [q $M xna cgdo] + [q $M xnb cgdo] + 2 * [q $M xpa cgdo] + [q $M xpb cgdo] \
+        + [q $M xpq cgdo] + [q $M xnq cgdo]}]
+    # the latch NMOS is degenerated by the input device under it (source pa)
+    set cm [expr {[q $M xna capbs] + [q $M xia capbd] + [q $M xrpa capbd] + [q $M xdppa capbd]}]
+    set g_i [expr {[q $M xia gds] + [q $M xrpa gds]}]
+    set go [expr {[q $M xpa gds] + [q $M xrxa gds] + [q $M xna gds] * $g_i / ($g_i + [q $M xna gm])}]
+    lassign [tau_solve $c [q $M xpa gm] [q $M xna gm] [q $M xna gds] $g_i $cm $go] tau gf
+    dict create c_meta $c gm_meta [expr {[q $M xpa gm] + $gf}] go_meta $go tau $tau v_meta [dict get $M v_xa]
 }
 
 # --- StrongARM --------------------------------------------------------------
 # Integration: the tail current discharges pa/pb by Vthn (until the latch
 # NMOS conduct), then xa/xb (with pa/pb) by |Vthp| (until the latch PMOS
 # conduct); the input pair integrates the input difference over that time.
-proc ha::sa {S T B} {
+proc ha::sa {S T B M} {
     variable kT; variable cwire; variable gamma
     set vdd [spec::value $S supply vdd]
     set edge [spec::value $S clock edge]
@@ -114,11 +180,18 @@ proc ha::sa {S T B} {
     set vtp [d $T p $wp $lp vth]
     set t_int [expr {($c_p * $vtn + ($c_x + $c_p) * $vtp) / $i_half}]
     set a_int [expr {$gm_in * $t_int / ($c_x + $c_p)}]
-    set gm_latch [expr {[d $T n $wn $ln gm] + [d $T p $wp $lp gm]}]
-    set tau [expr {$c_x / $gm_latch}]
+    # regeneration at the metastable operating point (ha::tau_sa)
+    set X [tau_sa $S $M]
+    set gm_latch [dict get $X gm_meta]
+    set tau [dict get $X tau]
+    # offset: the latch NMOS turn on while the input pair still carries the
+    # tail current, in series with them: a threshold offset of either device
+    # of that series pair changes the half's current alike (weight 1 each);
+    # the latch PMOS conduct only after the nodes have fallen by |Vthp|, when
+    # the decision is made (weight 0)
     set s_in [d $T n $win $lin sig_pair]
-    set s_latch [expr {sqrt(pow([d $T n $wn $ln sig_pair], 2) + pow([d $T p $wp $lp sig_pair], 2))}]
-    set vos [expr {sqrt($s_in ** 2 + ($s_latch / $a_int) ** 2)}]
+    set s_latch [d $T n $wn $ln sig_pair]
+    set vos [expr {sqrt($s_in ** 2 + $s_latch ** 2)}]
     # input-referred noise of the integration: the pair's differential noise
     # current (2 x 4kT gamma gm, one-sided) integrated over t_int against the
     # signal charge gm dv t_int: sigma^2 = 4 kT gamma / (gm t_int)
@@ -129,10 +202,22 @@ proc ha::sa {S T B} {
     # energy: xa or xb fully and the other by |Vthp|, pa and pb fully,
     # precharged back; one buffer output up and down; the clock gates
     set e_sw [expr {($c_x + 2 * $c_p + $c_out + $c_clk) * $vdd * $vdd + $c_x * $vtp * $vdd}]
-    dict create c_node $c_x c_p $c_p gm $gm_latch tau $tau t_int $t_int a_int $a_int \
+    dict create c_node $c_x c_meta [dict get $X c_meta] v_meta [dict get $X v_meta] c_p $c_p gm $gm_latch tau $tau t_int $t_int a_int $a_int \
         vos $vos Sigma [expr {$vos * $tfac}] vn $vn sigma_n [expr {$vn * $tfac}] \
         mnr [expr {$vos / $vn}] e_sw $e_sw e_sc 0.0 e $e_sw \
         native [format "%.1f mV input-referred offset, %.2f mV input-referred noise" [expr {$vos * 1e3}] [expr {$vn * 1e3}]]
+}
+
+# Every cell's hand figures: {T B res} (device table, StrongARM bias, per cell).
+proc ha::figures {S} {
+    set T [hand::device_table $S]
+    set B [hand::sa_bias $S]
+    set res [dict create]
+    dict for {c cs} [dict get $S cells] {
+        set M [hand::meta_op $S $c]
+        dict set res $c [expr {[dict get $cs kind] eq "latch" ? [latch $S $T $M $c] : [sa $S $T $B $M]}]
+    }
+    list $T $B $res
 }
 
 proc ha::fmt {x unit {scale 1} {p 3}} { format "%.${p}g %s" [expr {$x * $scale}] $unit }
@@ -168,15 +253,23 @@ proc ha::report {S T B res out} {
         "minimum width." ""
 
     lappend L "## Per-topology analysis" "" \
-        "Assumptions: wiring ${cwire} F per regenerating node; gamma = $gamma; a series stack with one" \
-        "device fully on has half the transconductance of the single device; time skew of a node offset" \
-        "dV is dV/SR with SR = I_m/C the node's slew when it passes the metastable point; the S/R input" \
-        "devices switch at their threshold on an edge of [spec::value $S clock edge] s, so their Vth offset is a time" \
-        "offset dVth * t_edge / VDD." "" \
+        "Assumptions: wiring ${cwire} F per regenerating node (in the switching energy; the schematic" \
+        "benches have none); gamma = $gamma. tau = C/(gm - go) at the cell's metastable operating point" \
+        "(one ngspice op of the cell, inputs at the level they are released to, both nodes at one voltage;" \
+        "device gm, gds, Cgg, junction and overlap capacitances read there): C holds the junctions and gates on" \
+        "the node and the overlaps that the differential swing adds (cross-coupled gate-drain overlaps twice," \
+        "those of gates whose drains swing the other way once more), gm the rail's feedback device plus the" \
+        "stack's, the latter degenerated by the device between it and the node. Latches: the release is a race" \
+        "of the two nodes along the release edge (VDD in [spec::value $S clock edge] s), so a threshold offset" \
+        "moves a node's start by dVth t_edge / VDD, weighted by role (the stack's input device 1, its" \
+        "feedback device 2/3, the other type's feedback device 1/2, the other type's input device 0); node" \
+        "noise kT/C is referred to time the same way. StrongARM: the input pair and the latch NMOS in series" \
+        "(weight 1 each, the latch PMOS 0), converted to time by t_edge / VDD." "" \
         "| figure | [join [dict keys $res] { | }] |" "|---|[string repeat ---| [dict size $res]]"
     foreach {key label unit scale} {
-        c_node "regenerating node C" fF 1e15  gm "regeneration gm" uS 1e6  tau "tau = C/gm" ps 1e12
-        Sigma "balance-skew spread Sigma (Pelgrom)" ps 1e12  sigma_n "noise skew sigma_n" fs 1e15
+        v_meta "metastable node voltage" V 1  c_meta "regenerating node C (differential)" fF 1e15
+        gm "regeneration gm" uS 1e6  tau "tau = C/(gm - go)" ps 1e12
+        Sigma "balance-skew spread Sigma" ps 1e12  sigma_n "noise skew sigma_n" fs 1e15
         mnr "MNR = Sigma / sigma_n" "" 1  e "energy per evaluation" fJ 1e15
     } {
         set row "| $label ($unit) |"
@@ -196,14 +289,14 @@ proc ha::report {S T B res out} {
     lappend L "Latch detail:" ""
     foreach c {nor nand} {
         set r [dict get $res $c]
-        lappend L [format "- %s: node-referred offset %.1f mV (the regenerating pair and the stack), %.2f ps of it from the latch and %.2f ps from the input devices' Vth on the edge; node slew %.2f V/ns; typical resolution %.0f ps; switching %.1f fJ + crowbar %.1f fJ." \
+        lappend L [format "- %s: the feedback devices' weighted offset %.1f mV, %.2f ps; the stack's input device %.2f ps; release edge %.2f V/ns; typical resolution %.0f ps; switching %.1f fJ + crowbar %.1f fJ." \
             $c [expr {[dict get $r vos]*1e3}] [expr {[dict get $r sig_t_latch]*1e12}] [expr {[dict get $r sig_t_in]*1e12}] \
             [expr {[dict get $r sr]*1e-9}] [expr {[dict get $r t_res]*1e12}] [expr {[dict get $r e_sw]*1e15}] [expr {[dict get $r e_sc]*1e15}]]
     }
     set r [dict get $res sa]
     lappend L "" "StrongARM detail: tail node at [format %.2f [dict get $B vtail]] V and tail current [format %.0f [expr {[dict get $B itail]*1e6}]] uA at the start of" \
         "evaluation (3-device operating point, inputs tied at VDD); integration time [format %.0f [expr {[dict get $r t_int]*1e12}]] ps, integration gain" \
-        "[format %.2f [dict get $r a_int]]; the latch pair's offset divides by that gain. The input-referred noise is the pair's" \
+        "[format %.2f [dict get $r a_int]]. The input-referred noise is the pair's" \
         "channel noise integrated over the integration time, sigma^2 = 4 kT gamma / (gm t_int)." ""
     lappend L "### Why the StrongARM's time equivalent is fair" "" \
         "A latch's balance variable is a time skew between the S and R release edges. The StrongARM's" \
@@ -249,7 +342,7 @@ proc ha::report {S T B res out} {
     set check_m0 [ent::eps_offset [dict get $rb mnr] 0]
     lappend L "## Bank size N and the two added skew rows" "" \
         "The bank topology is the one with the least bank current at its own N: **$best** (N_min = [dict get $rb nmin]," \
-        "[format %.0f [expr {$best_i*$f/$vdd*1e6}]] uA for the cells). Issue 7 chooses the winner on measured figures." \
+        "[format %.0f [expr {$best_i*$f/$vdd*1e6}]] uA for the cells). The datasheet (docs/datasheet.md) chooses the bank topology on measured figures." \
         "N = ceil($margin x N_min) = **$nbank** (margin: the 40-sample Monte Carlo estimates Sigma within 11 %" \
         "(one standard error), N grows about in proportion to MNR, and 3 standard errors give 1.34, rounded up to $margin)." \
         "The spec file holds N = [spec::value $S bank N] ([expr {[spec::value $S bank N] == $nbank ? "agrees" : "DIFFERS from this analysis"}])." "" \
@@ -312,9 +405,7 @@ if {[info exists argv0] && [file tail $argv0] eq "analysis.tcl"} {
     set out [file join $spec::root docs hand_analysis.md]
     foreach {k v} $argv { if {$k eq "-out"} { set out $v } }
     puts "hand analysis: device operating points and pair mismatch (ngspice)"
-    set T [hand::device_table $S]
-    set B [hand::sa_bias $S]
-    set res [dict create nor [ha::latch $S $T nor] nand [ha::latch $S $T nand] sa [ha::sa $S $T $B]]
+    lassign [ha::figures $S] T B res
     foreach c [dict keys $res] {
         dict set res $c nmin [ent::N_min [ent::eps_closed [dict get $res $c mnr]] $ha::target]
         puts [format "  %-4s  Sigma %.3f ps  sigma_n %.1f fs  MNR %.1f  N %d  E %.1f fJ" $c \
@@ -326,6 +417,6 @@ if {[info exists argv0] && [file tail $argv0] eq "analysis.tcl"} {
     puts "  wrote $out"
     if {[llength $mismatch]} {
         # an added row is tightened to a lower derivation, never loosened
-        puts "  note: this derivation differs from the fixed spec table: [join $mismatch {; }]"
+        puts "  note: this derivation differs from the spec table (an added row is tightened to a lower derivation, never loosened): [join $mismatch {; }]"
     }
 }

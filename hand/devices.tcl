@@ -160,3 +160,52 @@ proc hand::sa_bias {S} {
     set deck [ng::write_deck $dir sa_bias [join $L \n]]
     ng::run $deck {vtail itail gm_in vth_in}
 }
+
+# The cell at its metastable operating point: the cell alone (its outputs
+# loaded with an xor2_1 input each), its inputs at the level they are released
+# to (latches: S = R at the opposite of the rest level; StrongARM: CLK high,
+# INA = INB = VDD). The cell is symmetric, so the operating point is the one
+# where both regenerating nodes sit at the same voltage. Returns a dict: node
+# voltages (v_<node>) and, per device instance of the netlist (lower case, e.g.
+# xna2), gm gds cgg capbd capbs cgdo id.
+proc hand::meta_op {S cell} {
+    set vdd [spec::value $S supply vdd]
+    set c [dict get $S cells $cell]
+    set fh [open [file join $::spec::root [dict get $c file]]]; set text [read $fh]; close $fh
+    set devs {}
+    foreach {- inst type} [regexp -all -inline -line {^(X\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np])fet_01v8} $text] {
+        lappend devs [string tolower $inst] $type
+    }
+    set cload [ng::hd_pin_cap xor2_1 A]
+    set L [list "* hand analysis: $cell at its metastable operating point" ".lib [ng::lib_file $S] tt" ".temp 27" \
+        [spec::size_params $S] ".include [file join $::spec::root [dict get $c file]]" "VDD vdd 0 $vdd"]
+    if {[dict get $c kind] eq "latch"} {
+        set lvl [expr {[dict get $c rest] ? 0 : $vdd}]
+        lappend L "VS s 0 $lvl" "VR r 0 $lvl" "X1 s r q qn vdd 0 [dict get $c subckt]"
+        set nodes {xa xb}
+        if {[dict get $c rest]} { lappend nodes pa } else { lappend nodes na }
+    } else {
+        lappend L "VCLK clk 0 $vdd" "X1 clk vdd vdd q qn vdd 0 [dict get $c subckt]"
+        set nodes {xa xb pa tail}
+    }
+    lappend L "CQ q 0 $cload" "CQN qn 0 $cload"
+    set ctl {.control set\ num_threads=1 op}
+    foreach n $nodes { lappend ctl "let v = v(x1.$n)" "echo \"RESULT v_$n \$&v\"" }
+    set need [lmap n $nodes { string cat v_ $n }]
+    foreach {inst type} $devs {
+        set m "m.x1.$inst.msky130_fd_pr__[expr {$type eq "n" ? "nfet" : "pfet"}]_01v8"
+        foreach q {gm gds cgg capbd capbs cgdo id} {
+            lappend ctl "let v = @$m\[$q\]" "echo \"RESULT ${inst}_$q \$&v\""
+            lappend need ${inst}_$q
+        }
+    }
+    lappend ctl .endc
+    set deck [ng::write_deck [ng::build_dir hand] ${cell}_meta [join [concat $L $ctl] \n]]
+    set r [ng::run $deck $need]
+    set out [dict create]
+    foreach n $nodes { dict set out v_$n [dict get $r v_$n] }
+    foreach {inst type} $devs {
+        foreach q {gm gds cgg capbd capbs cgdo id} { dict set out $inst $q [expr {abs([dict get $r ${inst}_$q])}] }
+    }
+    return $out
+}

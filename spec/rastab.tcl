@@ -98,6 +98,8 @@ cells {
     subckt  rastab_nand_sr
     kind    latch
     rest    0
+    # CI characterizes the rival cells at tt/27 C only; make mc-full at every corner
+    ci_corners {{tt 27}}
     sizes {
       wn  {value 1.00 unit um}
       wp  {value 0.84 unit um}
@@ -113,6 +115,7 @@ cells {
     subckt  rastab_sa
     kind    sa
     rest    0
+    ci_corners {{tt 27}}
     # One width per row (0.84 um) so that neighbouring devices share their
     # diffusions in the layout; the tail is drawn as two halves of wt/2. A gate
     # length per role (lt tail, lin input pair, ln latch NMOS, lp latch PMOS,
@@ -218,9 +221,9 @@ manifest {
   bench.nor.mc        {what "NOR Monte Carlo of the balance skew"       evidence {{test results_nor_tt_27} {test different_seeds_differ} {test same_seed_same_balance}}}
   bench.nand.mc       {what "NAND Monte Carlo of the balance skew"      evidence {{test results_nand_tt_27}}}
   bench.sa.mc         {what "StrongARM Monte Carlo of the offset"       evidence {{test results_sa_tt_27}}}
-  bench.nor.corners   {what "NOR characterized at the CI corners"       evidence {{test results_nor_ss_125} {test results_nor_ss_-40}}}
-  bench.nand.corners  {what "NAND characterized at the CI corners"      evidence {{test results_nand_ss_125} {test results_nand_ss_-40}}}
-  bench.sa.corners    {what "StrongARM characterized at the CI corners" evidence {{test results_sa_ss_125} {test results_sa_ss_-40}}}
+  bench.nor.corners   {what "NOR characterized at the CI corners (make mc-full: all nine)" evidence {{test results_nor_ss_125} {test results_nor_ss_-40}}}
+  bench.nand.corners  {what "NAND characterized at every corner (CI: tt/27 C; make mc-full: all nine)" evidence {{test results_nand_tt_27} {file docs/characterization.md}}}
+  bench.sa.corners    {what "StrongARM characterized at every corner (CI: tt/27 C; make mc-full: all nine)" evidence {{test results_sa_tt_27} {file docs/characterization.md}}}
   layout.nor          {what "NOR layout (Magic Tcl), mirrored, dummies, guard ring" evidence {{test layout_nor_structure} {test layout_nor_area_cross_check}}}
   layout.nand         {what "NAND layout (Magic Tcl)"                   evidence {{test layout_nand_structure} {test layout_nand_area_cross_check}}}
   layout.sa           {what "StrongARM layout (Magic Tcl)"              evidence {{test layout_sa_structure} {test layout_sa_area_cross_check}}}

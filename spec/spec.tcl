@@ -141,6 +141,13 @@ proc spec::validate {file d} {
         if {![file readable [file join $root [dict get $c file]]]} {
             die $file cells.$name.file "netlist '[dict get $c file]' not found"
         }
+        if {[dict exists $c ci_corners]} {
+            foreach ct [dict get $c ci_corners] {
+                if {$ct ni [dict get $d corners ci]} {
+                    die $file cells.$name.ci_corners "'$ct' is not one of corners.ci"
+                }
+            }
+        }
         if {![file readable [file join $root [dict get $c layout]]]} {
             die $file cells.$name.layout "layout script '[dict get $c layout]' not found"
         }
@@ -211,6 +218,15 @@ proc spec::corner_list {d {which all}} {
         foreach t [value $d corners temp] { lappend out [list $c $t] }
     }
     return $out
+}
+
+# The corners a cell is characterized at in a form: every corner in the full
+# form; in the CI form the cell's own ci_corners where it has them (a subset
+# of corners.ci), else corners.ci.
+proc spec::cell_corners {d cell form} {
+    if {$form ne "ci"} { return [corner_list $d all] }
+    if {[dict exists $d cells $cell ci_corners]} { return [dict get $d cells $cell ci_corners] }
+    return [dict get $d corners ci]
 }
 
 # .param lines for every cell's sizes: {<cell>_<key>} in the netlists.

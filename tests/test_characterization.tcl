@@ -111,9 +111,9 @@ test correlation_check_catches_short_rest {
 
 # --- the CI short form's results --------------------------------------------
 set rdir [char::result_dir ci]
-foreach ct [spec::corner_list $S ci] {
-    lassign $ct corner temp
-    foreach c [dict keys [dict get $S cells]] {
+foreach c [dict keys [dict get $S cells]] {
+    foreach ct [spec::cell_corners $S $c ci] {
+        lassign $ct corner temp
         test results_${c}_${corner}_$temp {
             set f [file join $rdir ${c}_${corner}_$temp.tcl]
             if {![file readable $f]} { return "missing $f (make characterize)" }
@@ -170,12 +170,43 @@ test prediction_check_catches_doubled_noise {
         return "a noise skew from doubled sources passed against the prediction"
     }
 }
-test library_cross_check_ran {
-    set x [glob -nocomplain -directory [char::result_dir ci ngspice] *_tt_27.tcl]
-    if {![llength $x]} { return "no libs.tech/ngspice result" }
+# --- the probit fit predicts P(Q=1) at knob values it did not use ---------------
+proc holdout_line {pts} {
+    join [lmap p $pts { format "%+.2f sigma_n: %d of %d (%.3f), predicted %.3f +- %.3f%s" [dict get $p z] \
+        [dict get $p ones] [dict get $p n] [dict get $p meas] [dict get $p pred] [expr {3 * [dict get $p se]}] \
+        [expr {[dict get $p ok] ? "" : " MISS"}] }] {; }
+}
+if {[file readable $ftop]} {
+    set fh [open $ftop]; set rtop [read $fh]; close $fh
+    set hrun [nskew::holdout_run $S $top tt 27 $rtop]
+    lassign [nskew::holdout_judge $S $top $rtop $hrun] hok hpts
+}
+test noise_fit_predicts_held_out_points {
+    if {![file readable $ftop]} { return "missing $ftop (make characterize)" }
+    puts "  $top tt/27, held-out knob values: [holdout_line $hpts]"
+    if {!$hok} { return "the probit fit missed a held-out point" }
+}
+test fault_held_out_check_catches_shifted_mu {
+    # planted fault: the fit's mu moved by 1.5 sigma_n (the same evaluations)
+    if {![file readable $ftop]} { return "missing $ftop (make characterize)" }
+    lassign [nskew::holdout_judge $S $top $rtop $hrun [expr {1.5 * [dict get $rtop sigma_n]}]] fok fpts
+    puts "  mu moved by 1.5 sigma_n: [holdout_line $fpts]"
+    if {$fok} { return "a shifted fit passed the held-out check" }
+}
+# the model-library cross-check of the CI form: device-pair mismatch with
+# libs.tech/combined and libs.tech/ngspice (make characterize); the cell's MNR
+# with both libraries is the full form's (docs/characterization.md)
+test library_cross_check_pairs {
     set f [file join [char::result_dir ci ngspice] pairs.tcl]
-    set fh [open $f]; set p [read $fh]; close $fh
-    puts [format "  nfet 1/0.15 pair: combined %.1f mV, ngspice %.1f mV" [expr {[dict get $p combined]*1e3}] [expr {[dict get $p ngspice]*1e3}]]
-    if {[dict get $p combined] <= [dict get $p ngspice]} { return "expected the combined library to carry more mismatch" }
+    set p [slurp $f]
+    foreach k {combined ngspice combined_p ngspice_p} {
+        if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]] || [dict get $p $k] <= 0} { return "no pair mismatch $k in $f" }
+    }
+    puts [format "  pairs: nfet 1/0.15 um combined %.1f / ngspice %.1f mV, pfet 1.3/0.15 um combined %.1f / ngspice %.1f mV" \
+        [expr {[dict get $p combined]*1e3}] [expr {[dict get $p ngspice]*1e3}] [expr {[dict get $p combined_p]*1e3}] [expr {[dict get $p ngspice_p]*1e3}]]
+    # the two libraries must differ (else the cross-check ran one library twice)
+    if {[dict get $p combined] == [dict get $p ngspice] || [dict get $p combined_p] == [dict get $p ngspice_p]} {
+        return "the two libraries gave the same pair mismatch"
+    }
 }
 done

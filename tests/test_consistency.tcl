@@ -18,8 +18,8 @@ test decks_run_at_the_spec_conditions {
 test results_at_the_spec_corners {
     set r [cons::results $S ci]
     if {[llength $r]} { return [join $r {; }] }
-    set want [llength [spec::corner_list $S ci]]
     foreach c [dict keys [dict get $S cells]] {
+        set want [llength [spec::cell_corners $S $c ci]]
         set got [llength [glob -nocomplain -directory [ng::build_dir results ci] ${c}_*_*.tcl]]
         if {$got < $want} { return "$c: $got result(s) for $want CI corners" }
     }
