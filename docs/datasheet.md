@@ -26,7 +26,7 @@ Cell figures at tt/27 C; N needed by the spec's criterion (yield99) at its worst
 | sigma_n, extracted cell (fs) | 223 | - | - |
 | MNR, schematic | 14.8 | 24.1 | 27.3 |
 | MNR, extracted cell | 12.9 | - | - |
-| MNR, worst CI corner | 17.6 | 28.0 | 30.5 |
+| MNR, worst CI corner | 17.6 | 24.1 | 27.3 |
 | N for 0.99 bit, closed form | 49 | 80 | 91 |
 | N for 0.99 bit, recomputed mean (resampled / Gaussian) | 81 / 70 | 58 / 114 | 102 / 131 |
 | N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 200 | > 200 / > 200 |
@@ -47,7 +47,7 @@ StrongARM time figures are its input offset and noise converted with dv t_edge /
 Ranked by the N each needs for 0.99 bit by the spec's criterion at its worst CI corner (the bank's current,
 area and energy per bit all grow with N), then, where N lies beyond the model's range for both, by the MNR at the
 worst CI corner (N grows with it), then by energy per output bit at N = 64:
-nor (N > 200 (ss/-40), worst MNR 17.6, 5.86 pJ/bit); nand (N > 200 (tt/27), worst MNR 28.0, 5.8 pJ/bit); sa (N > 200 (tt/27), worst MNR 30.5, 7.36 pJ/bit).
+nor (N > 200 (ss/-40), worst MNR 17.6, 5.86 pJ/bit); nand (N > 200 (tt/27), worst MNR 24.1, 5.8 pJ/bit); sa (N > 200 (tt/27), worst MNR 27.3, 7.36 pJ/bit).
 These figures pick **NOR SR latch**; the spec's bank topology is **NOR SR latch** (agrees).
 The CI form draws 40 Monte Carlo samples a corner, so its N beyond about 100 is loose; docs/entropy.md holds
 the full run (500 samples, all nine corners, `make mc-full`) with its N needed per cell and corner.
