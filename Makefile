@@ -24,6 +24,7 @@
 #   make spec-check   every spec row against the measured figures
 #   make unmet        the unmet list from the last `make test` -> docs/unmet.md
 #   make mc-full      all nine corners, 500 samples: docs/characterization.md, docs/entropy.md
+#                     (resumes: cell-corners already written are kept; make clean starts over)
 #   make clean        remove build/
 
 BUILD   ?= build
@@ -92,7 +93,7 @@ unmet:
 	$(TCLSH) checks/unmet.tcl -form ci -write docs/unmet.md
 
 mc-full: spec layout
-	$(STAGE) mc-full $(TCLSH) bench/characterize.tcl -form full
+	$(STAGE) mc-full $(TCLSH) bench/characterize.tcl -form full -resume 1
 	$(TCLSH) bench/char_report.tcl -form full
 	$(TCLSH) bench/entropy.tcl -form full -xor 1
 

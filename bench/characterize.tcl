@@ -4,6 +4,8 @@
 #   tclsh bench/characterize.tcl -form ci     CI short form: the spec's CI corners,
 #                                             40 Monte Carlo samples per cell
 #   tclsh bench/characterize.tcl -form full   all nine corners, 500 samples
+#                                             (-resume 1: keep the cell-corners
+#                                             already written)
 #   tclsh bench/characterize.tcl -form ci -view extracted|both
 #                                             the extracted cells (tt/27 C in the CI
 #                                             form), or both views in one pool of runs
@@ -209,6 +211,7 @@ proc char::weight {S combo form} {
     return $w
 }
 
+namespace eval char { variable resume 0 }
 proc char::all {S form {views schematic}} {
     set cells [dict keys [dict get $S cells]]
     set combos {}
@@ -239,15 +242,21 @@ proc char::all {S form {views schematic}} {
     set combos [lsort -decreasing -real -index end [lmap c $combos { list {*}$c [weight $S $c $form] }]]
     set combos [lmap c $combos { lrange $c 0 end-1 }]
     set cmds {}; set logs {}
+    set todo {}
+    variable resume
     foreach combo $combos {
         lassign $combo c corner temp lib view env
+        # -resume 1: a cell-corner whose result is written (whole, at its end)
+        # is not run again (a long full run taken up where it stopped)
+        if {$resume && [file exists [file join [result_dir $form $lib $view] ${c}_${corner}_$temp.tcl]]} continue
+        lappend todo $combo
         lappend cmds [format "%sexec %s %s -one '%s %s %s' -form %s -lib %s -view %s" $env [info nameofexecutable] \
             [file normalize [info script]] $c $corner $temp $form $lib $view]
         lappend logs [file join [ng::build_dir char logs_[tag $form combined $view]] ${c}_${corner}_${temp}_$lib.log]
     }
-    puts "characterization ($form, [join $views { and }]): [llength $cmds] cell-corners on [ng::ncpu] cores"
+    puts "characterization ($form, [join $views { and }]): [llength $cmds] cell-corners on [ng::ncpu] cores[expr {[llength $todo] < [llength $combos] ? ", [expr {[llength $combos] - [llength $todo]}] done before" : ""}]"
     set fail 0
-    foreach combo $combos st [ng::run_jobs $cmds $logs 0 "characterization"] log $logs {
+    foreach combo $todo st [ng::run_jobs $cmds $logs 0 "characterization"] log $logs {
         if {$st != 0} {
             set fh [open $log]; set t [string trim [read $fh]]; close $fh
             puts stderr "characterization of [lrange $combo 0 4] failed: [lindex [split $t \n] end] (log $log)"
@@ -268,7 +277,8 @@ proc char::all {S form {views schematic}} {
 
 if {[info exists argv0] && [file tail $argv0] eq "characterize.tcl"} {
     set S [spec::load]
-    set o [ng::options [dict create form ci lib combined view schematic predict 1 samples 0] $argv one]
+    set o [ng::options [dict create form ci lib combined view schematic predict 1 samples 0 resume 0] $argv one]
+    set char::resume [dict get $o resume]
     set char::predict [dict get $o predict]
     set char::samples [dict get $o samples]
     if {[dict exists $o one]} {

@@ -20,7 +20,13 @@ Python venv in `build/venv` with numpy, scipy and matplotlib. The process kit mu
 `$PDK_ROOT` (default `/opt/pdk`, with `sky130A`); Magic, netgen, KLayout and Icarus Verilog
 must be on PATH. CI (`.ci/run`) runs `make test`; every stage prints its time.
 
-CI_TIME_LINE
+Measured on a clean clone (6ff3f62) with CI=true and an empty HOME, pinned to 2 cores by
+`taskset -c 0,1` (2026-12-17): 2354 s in all (39 min: set-up 21 s, layouts 52 s, characterization
+678 s, bank laid out and its benches 675 s, tests 900 s, of which the transistor-level XOR check and
+the characterization tests ran about 750 s each beside the other files), 188 passed, 0 failed. The
+CI short forms: the NOR latch at tt/27, ss/125 and ss/-40 C and the rival cells at tt/27 C, 40 Monte
+Carlo samples each, and the extracted NOR cell at tt/27 C. The planted-fault and gate report is
+written to `build/tests/fault_report.md`; the unmet list ends the output.
 
 The sign-off steps one at a time: `make layout` (draw, check, extract the three cells), then
 `make drc`, `make lvs`, `make pex` print each cell's verdict; `make unmet` rewrites
