@@ -61,7 +61,7 @@ proc char::monte_carlo {S cell corner temp samples dir {jobs 1}} {
             count $n mismatch 1 seed [expr {$k + 1}] corner $corner temp $temp]
     }
     set pts {}
-    foreach d $decks r [ng::run_many $decks {lo hi lo_out hi_out unres undec} $jobs "$cell $corner/$temp monte carlo"] {
+    foreach d $decks r [ng::run_many $decks {lo hi lo_out hi_out unres undec} $jobs "$cell $corner/$temp Monte Carlo, decks of $chunk samples"] {
         foreach p [bal::balance_points $S $cell $r] {
             if {![dict get $p ok]} { ng::die "$cell $corner/$temp: a Monte Carlo sample failed ([dict get $p why]) in $d; see [ng::log_of $d]" }
             lappend pts [dict get $p knob]
