@@ -100,6 +100,49 @@ proc L::mcon_row {x0 x1 y} {
     }
 }
 
+# The vertical plan every cell shares, from the bottom: the guard ring's edge
+# (ring), the NMOS row centred at yn (devices up to wnmax wide), `levels`
+# routing levels 0.46 um apart in the channel (the first 0.35 um above the
+# NMOS row), the PMOS row centred at yp (up to wpmax wide), the n-tap strip
+# tap0..tap1; and the n-well around the PMOS row and the strip (x within
+# +-(xd + 0.18)). Returns a dict: ring yn ntop levels pbot yp ptop tap0 tap1
+# nwx nwy0 nwy1.
+proc L::rows {wnmax wpmax nlevels xd} {
+    set ring 0.29
+    set yn [expr {$ring + 0.34 + $wnmax / 2.0}]
+    set ntop [expr {$yn + $wnmax / 2.0}]
+    set y [expr {$ntop + 0.35}]
+    set levels [list $y]
+    for {set i 1} {$i < $nlevels} {incr i} { set y [expr {$y + 0.46}]; lappend levels $y }
+    set pbot [expr {$y + 0.33}]
+    set yp [expr {$pbot + $wpmax / 2.0}]
+    set ptop [expr {$yp + $wpmax / 2.0}]
+    set tap0 [expr {$ptop + 0.30}]
+    set tap1 [expr {$tap0 + 0.29}]
+    dict create ring $ring yn $yn ntop $ntop levels $levels pbot $pbot yp $yp ptop $ptop tap0 $tap0 tap1 $tap1 \
+        nwx [expr {$xd + 0.18}] nwy0 [expr {$pbot - 0.18}] nwy1 [expr {$tap1 + 0.18}]
+}
+
+# The frame every cell shares, symmetric about x = 0: the n-well (x within
+# +-nwx, y nwy0..nwy1) with its n-tap strip (x within +-xd, y tap0..tap1) under
+# the VPWR rail, and the closed p-tap guard ring (outer x +-rx1, inner x +-rx0,
+# y 0..ry1, edges ring wide) with the VGND rail on its bottom edge; the rails'
+# pins on the axis.
+proc L::frame {nwx nwy0 nwy1 xd tap0 tap1 rx0 rx1 ry1 ring} {
+    rect nwell [expr {-$nwx}] $nwy0 $nwx $nwy1
+    tap n [expr {-$xd}] $tap0 $xd $tap1
+    rect metal1 [expr {-$xd}] [expr {$tap0 - 0.025}] $xd [expr {$tap1 + 0.025}]
+    mcon_row [expr {-$xd}] $xd [expr {($tap0 + $tap1) / 2.0}]
+    tap p [expr {-$rx1}] 0 $rx1 $ring
+    tap p [expr {-$rx1}] [expr {$ry1 - $ring}] $rx1 $ry1
+    tap p [expr {-$rx1}] $ring [expr {-$rx0}] [expr {$ry1 - $ring}]
+    tap p $rx0 $ring $rx1 [expr {$ry1 - $ring}]
+    rect metal1 [expr {-$rx1}] 0 $rx1 $ring
+    mcon_row [expr {-$rx1}] $rx1 [expr {$ring / 2.0}]
+    pin VPWR metal1 -0.5 $tap0 0.5 $tap1
+    pin VGND metal1 -0.5 0 0.5 $ring
+}
+
 # A net name (not a port): label on a layer over a rectangle, so that the
 # extracted netlists name the net (the benches refer to xa, xb, pa, pb).
 proc L::netlabel {name layer x0 y0 x1 y1} {

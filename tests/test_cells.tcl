@@ -10,35 +10,24 @@ source [file join $tl_root checks faults.tcl]
 set S [spec::load]
 set cells [dict keys [dict get $S cells]]
 
-set res [cellcheck::resolve $S $cells]
-foreach c $cells {
-    test resolve_$c {
-        set r [dict get $res $c]
-        puts "  $c: [dict get $r msg]"
-        if {![dict get $r ok]} { return [dict get $r msg] }
+# one test per cell from a check's dict cell -> {ok msg ...}
+proc per_cell {name res} {
+    foreach c [dict keys $res] {
+        test ${name}_$c {
+            set r [dict get $res $c]
+            puts "  $c[expr {[dict exists $r resolution] ? " (resolution [dict get $r resolution])" : ""}]: [dict get $r msg]"
+            if {![dict get $r ok]} { return [dict get $r msg] }
+        }
     }
 }
 
-set bal [cellcheck::nominal_balance $S $cells]
-foreach c $cells {
-    test nominal_balance_$c {
-        set r [dict get $bal $c]
-        puts "  $c: [dict get $r msg]"
-        if {![dict get $r ok]} { return [dict get $r msg] }
-    }
-}
+per_cell resolve [cellcheck::resolve $S $cells]
+per_cell nominal_balance [cellcheck::nominal_balance $S $cells]
 
 # Independent check of the balance search: at the balance point plus and minus
 # three resolutions the cell resolves to opposite rails, Q = 1 on the plus side;
 # the same on four local-mismatch samples of the NOR cell (seed 3).
-set xc [cellcheck::cross_check $S $cells]
-foreach c $cells {
-    test balance_cross_check_$c {
-        set r [dict get $xc $c]
-        puts "  $c (resolution [dict get $r resolution]): [dict get $r msg]"
-        if {![dict get $r ok]} { return [dict get $r msg] }
-    }
-}
+per_cell balance_cross_check [cellcheck::cross_check $S $cells]
 test balance_cross_check_nor_mismatch {
     set r [dict get [cellcheck::cross_check $S nor {mismatch 1 seed 3 count 4}] nor]
     puts "  nor, 4 tt_mm samples: [dict get $r msg]"

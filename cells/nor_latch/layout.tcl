@@ -62,24 +62,10 @@ proc latch::draw {S cell} {
     set p [plan $S $cell]
     dict with p {}
     # vertical plan
-    set ring 0.29
-    set wnmax [expr {max($wn, $bwn)}]
-    set wpmax [expr {max($wp, $bwp)}]
-    set yn [expr {$ring + 0.34 + $wnmax / 2.0}]
-    set ntop [expr {$yn + $wnmax / 2.0}]
-    set y3 [expr {$ntop + 0.35}]
-    set y1 [expr {$y3 + 0.46}]
-    set y2 [expr {$y1 + 0.46}]
-    set y4 [expr {$y2 + 0.46}]
-    set pbot [expr {$y4 + 0.33}]
-    set yp [expr {$pbot + $wpmax / 2.0}]
-    set ptop [expr {$yp + $wpmax / 2.0}]
-    set tap0 [expr {$ptop + 0.30}]
-    set tap1 [expr {$tap0 + 0.29}]
     set xd 2.465
-    set nwx [expr {$xd + 0.18}]
-    set nwy0 [expr {$pbot - 0.18}]
-    set nwy1 [expr {$tap1 + 0.18}]
+    set rows [L::rows [expr {max($wn, $bwn)}] [expr {max($wp, $bwp)}] 4 $xd]
+    dict with rows {}
+    lassign $levels y3 y1 y2 y4
     set rx0 [expr {$nwx + 0.13}]
     set rx1 [expr {$rx0 + $ring}]
     set ry1 [expr {$nwy1 + 0.13 + $ring}]
@@ -87,7 +73,7 @@ proc latch::draw {S cell} {
         set s [expr {$side eq "a" ? -1 : 1}]
         set n [nets $side $nor]
         # devices (names carry the half)
-        L::dev ${side}n_fb n $wn $l [expr {$s * 0.22}] [expr {$yn + ($wnmax - $wn) * 0}]
+        L::dev ${side}n_fb n $wn $l [expr {$s * 0.22}] $yn
         L::dev ${side}n_in n $wn $l [expr {$s * 0.66}] $yn
         L::dev ${side}n_buf n $bwn $l [expr {$s * 1.66}] $yn
         L::dev ${side}n_dum n $bwn $l [expr {$s * 2.10}] $yn
@@ -145,20 +131,8 @@ proc latch::draw {S cell} {
         L::pin $in li1 [expr {$s * 0.66 - 0.085}] [expr {$y3 - 0.085}] [expr {$s * 0.66 + 0.085}] [expr {$y3 + 0.085}]
         L::pin $out metal1 [expr {$s * 1.88 - 0.115}] [expr {$y1 - 0.115}] [expr {$s * 1.88 + 0.115}] [expr {$y1 + 0.115}]
     }
-    # n-well, n-tap strip and VPWR rail
-    L::rect nwell [expr {-$nwx}] $nwy0 $nwx $nwy1
-    L::tap n [expr {-$xd}] $tap0 $xd $tap1
-    L::rect metal1 [expr {-$xd}] [expr {$tap0 - 0.025}] $xd [expr {$tap1 + 0.025}]
-    L::mcon_row [expr {-$xd}] $xd [expr {($tap0 + $tap1) / 2.0}]
-    # p-tap guard ring, li1 over it, VGND rail over its bottom edge
-    L::tap p [expr {-$rx1}] 0 $rx1 $ring
-    L::tap p [expr {-$rx1}] [expr {$ry1 - $ring}] $rx1 $ry1
-    L::tap p [expr {-$rx1}] $ring [expr {-$rx0}] [expr {$ry1 - $ring}]
-    L::tap p $rx0 $ring $rx1 [expr {$ry1 - $ring}]
-    L::rect metal1 [expr {-$rx1}] 0 $rx1 $ring
-    L::mcon_row [expr {-$rx1}] $rx1 [expr {$ring / 2.0}]
-    L::pin VPWR metal1 -0.5 $tap0 0.5 $tap1
-    L::pin VGND metal1 -0.5 0 0.5 $ring
+    # n-well, n-tap strip and VPWR rail; p-tap guard ring and VGND rail
+    L::frame $nwx $nwy0 $nwy1 $xd $tap0 $tap1 $rx0 $rx1 $ry1 $ring
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
         y1 $y1 y2 $y2 y3 $y3 yp $yp]
 }

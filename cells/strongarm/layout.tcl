@@ -33,26 +33,10 @@ proc sa::draw {S cell} {
             error "cells/strongarm/layout.tcl draws one gate length for every device; the spec gives lt $l, $k [spec::value $S cells $cell sizes $k]"
         }
     }
-    set ring 0.29
-    set wnmax [expr {max($wt / 2.0, $win, $wn, $bwn)}]
-    set wpmax [expr {max($wpre, $wp, $bwp)}]
-    set yn [expr {$ring + 0.34 + $wnmax / 2.0}]
-    set ntop [expr {$yn + $wnmax / 2.0}]
-    set ya [expr {$ntop + 0.35}]
-    set yb [expr {$ya + 0.46}]
-    set yc [expr {$yb + 0.46}]
-    set yd [expr {$yc + 0.46}]
-    set ye [expr {$yd + 0.46}]
-    set yf [expr {$ye + 0.46}]
-    set pbot [expr {$yf + 0.33}]
-    set yp [expr {$pbot + $wpmax / 2.0}]
-    set ptop [expr {$yp + $wpmax / 2.0}]
-    set tap0 [expr {$ptop + 0.30}]
-    set tap1 [expr {$tap0 + 0.29}]
     set xd [expr {2.42 + 0.365}]
-    set nwx [expr {$xd + 0.18}]
-    set nwy0 [expr {$pbot - 0.18}]
-    set nwy1 [expr {$tap1 + 0.18}]
+    set rows [L::rows [expr {max($wt / 2.0, $win, $wn, $bwn)}] [expr {max($wpre, $wp, $bwp)}] 6 $xd]
+    dict with rows {}
+    lassign $levels ya yb yc yd ye yf
     set rx0 [expr {$nwx + 0.13}]
     set rx1 [expr {$rx0 + $ring}]
     set ry1 [expr {$nwy1 + 0.13 + $ring}]
@@ -128,18 +112,7 @@ proc sa::draw {S cell} {
     L::rect li1 -1.705 [expr {$yc - 0.085}] 1.705 [expr {$yc + 0.085}]
     L::pin CLK li1 -0.085 [expr {$yc - 0.085}] 0.085 [expr {$yc + 0.085}]
     # n-well, n-tap strip and VPWR rail; p-tap guard ring and VGND rail
-    L::rect nwell [expr {-$nwx}] $nwy0 $nwx $nwy1
-    L::tap n [expr {-$xd}] $tap0 $xd $tap1
-    L::rect metal1 [expr {-$xd}] [expr {$tap0 - 0.025}] $xd [expr {$tap1 + 0.025}]
-    L::mcon_row [expr {-$xd}] $xd [expr {($tap0 + $tap1) / 2.0}]
-    L::tap p [expr {-$rx1}] 0 $rx1 $ring
-    L::tap p [expr {-$rx1}] [expr {$ry1 - $ring}] $rx1 $ry1
-    L::tap p [expr {-$rx1}] $ring [expr {-$rx0}] [expr {$ry1 - $ring}]
-    L::tap p $rx0 $ring $rx1 [expr {$ry1 - $ring}]
-    L::rect metal1 [expr {-$rx1}] 0 $rx1 $ring
-    L::mcon_row [expr {-$rx1}] $rx1 [expr {$ring / 2.0}]
-    L::pin VPWR metal1 -0.5 $tap0 0.5 $tap1
-    L::pin VGND metal1 -0.5 0 0.5 $ring
+    L::frame $nwx $nwy0 $nwy1 $xd $tap0 $tap1 $rx0 $rx1 $ry1 $ring
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
         y1 $yd y2 $ye y3 $ya]
 }
