@@ -97,6 +97,19 @@ proc crep::write {S form out} {
         lappend L "!\[Balance-skew histograms and probit fits at $corner/$temp C\](img/$png)" ""
     }
     # model-library cross-check
+    # .noise at the balanced operating point (bench/noise.tcl)
+    lappend L "## .noise at the balanced operating point" "" \
+        "The mismatch-free cell held at its balanced point (both regenerating nodes at one voltage), \`.noise\` of" \
+        "v(xa, xb): the total rms over the analysis band, and the white density (1 to 10 GHz) of the equivalent" \
+        "differential noise current between the two nodes. The transient sources are sized from each device's own" \
+        "\`.noise\` along the release; a CI test holds their rms at rest to the cell's \`.noise\` within 10 %." "" \
+        "| cell | corner | v(xa, xb) rms (mV) | differential current density (pA/rtHz) |" "|---|---|---|---|"
+    foreach r $rs {
+        if {![dict exists $r noise_onoise]} continue
+        lappend L [format "| %s | %s/%s | %.2f | %.2f |" [dict get $r cell] [dict get $r corner] [dict get $r temp] \
+            [expr {[dict get $r noise_onoise] * 1e3}] [expr {[dict get $r noise_white] * 1e12}]]
+    }
+    lappend L ""
     lappend L "## Model library cross-check" ""
     if {[llength $xs]} {
         foreach x $xs {
