@@ -96,7 +96,6 @@ proc crep::write {S form out} {
         lassign $f corner temp png
         lappend L "!\[Balance-skew histograms and probit fits at $corner/$temp C\](img/$png)" ""
     }
-    # model-library cross-check
     # .noise at the balanced operating point (bench/noise.tcl)
     lappend L "## .noise at the balanced operating point" "" \
         "The mismatch-free cell held at its balanced point (both regenerating nodes at one voltage), \`.noise\` of" \
@@ -110,6 +109,7 @@ proc crep::write {S form out} {
             [expr {[dict get $r noise_onoise] * 1e3}] [expr {[dict get $r noise_white] * 1e12}]]
     }
     lappend L ""
+    # model-library cross-check
     lappend L "## Model library cross-check" ""
     if {[llength $xs]} {
         foreach x $xs {
@@ -123,9 +123,7 @@ proc crep::write {S form out} {
                             $c [dict get $x corner] [dict get $x temp] [pair $form combined] [pair $form ngspice] \
                             [expr {[pair $form combined p] ne "" ? ", a pair of 1.3/0.15 um pfets [pair $form combined p] and [pair $form ngspice p]" : ""}] \
                             [expr {[dict get $x Sigma] / [dict get $r Sigma]}] [expr {[dict get $x mnr] / [dict get $r mnr]}]] "" \
-                        [expr {[dict get $x mnr] > [dict get $r mnr] ? \
-                            "rastab signs off with libs.tech/combined, the kit's current model set (one continuous model over the device sizes, with the mismatch coefficients the kit maintains; libs.tech/ngspice is the older set of discrete size bins). It is not the conservative choice for this cell: with libs.tech/ngspice the cell's mismatch, and the N it needs, come out larger, and a bank sized from libs.tech/combined would fall short of 0.99 bit if silicon followed the older set. The noise (sigma_n) moves far less between the libraries than the mismatch does." : \
-                            "rastab signs off with libs.tech/combined, the kit's current model set (one continuous model over the device sizes, with the mismatch coefficients the kit maintains; libs.tech/ngspice is the older set of discrete size bins); here it also gives the larger MNR, so the N chosen from it is on the safe side. The noise (sigma_n) moves far less between the libraries than the mismatch does."}] ""
+                        "rastab signs off with libs.tech/combined, the kit's current model set (one continuous model over the device sizes, with the mismatch coefficients the kit maintains; libs.tech/ngspice is the older set of discrete size bins)[expr {[dict get $x mnr] > [dict get $r mnr] ? ". It is not the conservative choice for this cell: with libs.tech/ngspice the cell's mismatch, and the N it needs, come out larger, and a bank sized from libs.tech/combined would fall short of 0.99 bit if silicon followed the older set." : "; here it also gives the larger MNR, so the N chosen from it is on the safe side."}] The noise (sigma_n) moves far less between the libraries than the mismatch does." ""
                 }
             }
         }

@@ -1,6 +1,7 @@
 # bench/regeneration.tcl -- the regeneration time constant tau of a cell, by
 # simulation: the mismatch-free cell released with its balance knob a small
-# distance d from its balance point resolves later the smaller d is, by
+# distance d from its balance point (0: the symmetric cell balances within the
+# 10 fs resolution, a test in tests/test_cells.tcl) resolves later the smaller d is, by
 # tau ln(1/d) in the exponential regime. Copies at d = 2, 0.5, 0.125 and
 # 0.03125 ps (time equivalents; both signs), the instant each copy's outputs
 # are VDD/2 apart, and tau = minus the slope of that instant against ln d
@@ -45,11 +46,10 @@ proc regen::measure {S cells {corner tt} {temp 27}} {
     set decks [lmap c $cells { deck $S $c [ng::build_dir regeneration ${corner}_$temp] $corner $temp }]
     set out [dict create]
     foreach c $cells r [ng::run_many $decks {tr} 0 "regeneration decks"] {
-        set tr [lrange [dict get $r tr] 0 end-1]
+        set ys [dict get [bal::trim $r] tr]
         # least squares of t against ln d, both signs pooled
-        set xs {}; set ys {}
+        set xs {}
         foreach d $ds { lappend xs [expr {log($d)}] [expr {log($d)}] }
-        set ys $tr
         set n [llength $xs]
         set mx [expr {[tcl::mathop::+ {*}$xs] / $n}]
         set my [expr {[tcl::mathop::+ {*}$ys] / $n}]
@@ -58,7 +58,7 @@ proc regen::measure {S cells {corner tt} {temp 27}} {
             set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
             set sxx [expr {$sxx + ($x - $mx) ** 2}]
         }
-        dict set out $c [dict create tau [expr {-$sxy / $sxx}] times $tr ds $ds]
+        dict set out $c [dict create tau [expr {-$sxy / $sxx}] times $ys ds $ds]
     }
     return $out
 }

@@ -1,5 +1,6 @@
-# hand/entropy.tcl -- the entropy model of ("Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators", sect. 3,
-# Eq. 1-5 and Lemma 1) in Tcl, for the hand analysis and the spec derivation.
+# hand/entropy.tcl -- the entropy model of "Impact of Process Mismatch and Device
+# Aging on SR-Latch Based True Random Number Generators" (sect. 3, Eq. 1-5 and
+# Lemma 1) in Tcl, for the hand analysis and the spec derivation.
 # The full model, with the recompute from measured distributions, is model/entropy.py.
 
 namespace eval ent {

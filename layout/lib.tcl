@@ -104,9 +104,10 @@ proc L::mcon_row {x0 x1 y} {
 # (ring), the NMOS row centred at yn (devices up to wnmax wide), `levels`
 # routing levels 0.46 um apart in the channel (the first 0.35 um above the
 # NMOS row), the PMOS row centred at yp (up to wpmax wide), the n-tap strip
-# tap0..tap1; and the n-well around the PMOS row and the strip (x within
-# +-(xd + 0.18)). Returns a dict: ring yn ntop levels pbot yp ptop tap0 tap1
-# nwx nwy0 nwy1.
+# tap0..tap1; the n-well around the PMOS row and the strip (x within
+# +-(xd + 0.18)); and the guard ring 0.13 um outside the well (inner x +-rx0,
+# outer x +-rx1, top ry1). Returns a dict: ring yn ntop levels pbot yp ptop
+# tap0 tap1 xd nwx nwy0 nwy1 rx0 rx1 ry1.
 proc L::rows {wnmax wpmax nlevels xd} {
     set ring 0.29
     set yn [expr {$ring + 0.34 + $wnmax / 2.0}]
@@ -119,16 +120,21 @@ proc L::rows {wnmax wpmax nlevels xd} {
     set ptop [expr {$yp + $wpmax / 2.0}]
     set tap0 [expr {$ptop + 0.30}]
     set tap1 [expr {$tap0 + 0.29}]
+    set nwx [expr {$xd + 0.18}]
+    set nwy1 [expr {$tap1 + 0.18}]
+    set rx0 [expr {$nwx + 0.13}]
     dict create ring $ring yn $yn ntop $ntop levels $levels pbot $pbot yp $yp ptop $ptop tap0 $tap0 tap1 $tap1 \
-        nwx [expr {$xd + 0.18}] nwy0 [expr {$pbot - 0.18}] nwy1 [expr {$tap1 + 0.18}]
+        xd $xd nwx $nwx nwy0 [expr {$pbot - 0.18}] nwy1 $nwy1 \
+        rx0 $rx0 rx1 [expr {$rx0 + $ring}] ry1 [expr {$nwy1 + 0.13 + $ring}]
 }
 
-# The frame every cell shares, symmetric about x = 0: the n-well (x within
-# +-nwx, y nwy0..nwy1) with its n-tap strip (x within +-xd, y tap0..tap1) under
-# the VPWR rail, and the closed p-tap guard ring (outer x +-rx1, inner x +-rx0,
-# y 0..ry1, edges ring wide) with the VGND rail on its bottom edge; the rails'
-# pins on the axis.
-proc L::frame {nwx nwy0 nwy1 xd tap0 tap1 rx0 rx1 ry1 ring} {
+# The frame every cell shares, symmetric about x = 0, from the plan of L::rows:
+# the n-well (x within +-nwx, y nwy0..nwy1) with its n-tap strip (x within +-xd,
+# y tap0..tap1) under the VPWR rail, and the closed p-tap guard ring (outer x
+# +-rx1, inner x +-rx0, y 0..ry1, edges ring wide) with the VGND rail on its
+# bottom edge; the rails' pins on the axis.
+proc L::frame {rows} {
+    dict with rows {}
     rect nwell [expr {-$nwx}] $nwy0 $nwx $nwy1
     tap n [expr {-$xd}] $tap0 $xd $tap1
     rect metal1 [expr {-$xd}] [expr {$tap0 - 0.025}] $xd [expr {$tap1 + 0.025}]

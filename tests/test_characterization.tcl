@@ -177,7 +177,7 @@ proc holdout_line {pts} {
         [expr {[dict get $p ok] ? "" : " MISS"}] }] {; }
 }
 if {[file readable $ftop]} {
-    set fh [open $ftop]; set rtop [read $fh]; close $fh
+    set rtop [slurp $ftop]
     set hrun [nskew::holdout_run $S $top tt 27 $rtop]
     lassign [nskew::holdout_judge $S $top $rtop $hrun] hok hpts
 }
@@ -208,5 +208,7 @@ test library_cross_check_pairs {
     if {[dict get $p combined] == [dict get $p ngspice] || [dict get $p combined_p] == [dict get $p ngspice_p]} {
         return "the two libraries gave the same pair mismatch"
     }
+    # and each in its known sense for the nfet pair (libraries swapped: caught)
+    if {[dict get $p combined] <= [dict get $p ngspice]} { return "expected the combined library to carry more nfet mismatch" }
 }
 done

@@ -70,6 +70,13 @@ foreach {name edits expect} [source [file join $tl_root tests cases spec_figures
     }
 }
 
+# The schematic entropy row at tt/27 C of a spec-check output: its measured
+# figure (bit) and its status, into the caller's variables hv and sv.
+proc entropy_tt27 {text hv sv} {
+    upvar 1 $hv h $sv st
+    regexp -line {^entropy +sch +tt/27 +>= \S+ bit +.*? ([-0-9.eE+]+) bit +\S+ bit +(PASS|FAIL)} $text -> h st
+}
+
 # Planted fault: NOR input pull-down (XNA1) doubled, in its own build tree (20
 # Monte Carlo samples: the fault moves the mean by about two Sigma).
 test fault_pulldown_doubled_fails_skew_and_entropy {
@@ -78,7 +85,7 @@ test fault_pulldown_doubled_fails_skew_and_entropy {
     # the control: without the fault skew_mean passes; entropy passes, or (a
     # design that misses the row already) the fault must lower its figure
     if {![regexp -line "^skew_mean +sch +tt/27 .* PASS" $out]} { return "skew_mean at tt/27 does not pass without the fault: the fault test proves nothing" }
-    if {![regexp -line {^entropy +sch +tt/27 +>= \S+ bit +.*? ([-0-9.eE+]+) bit +\S+ bit +(PASS|FAIL)} $out -> h0 e0]} { return "no entropy row at tt/27" }
+    if {![entropy_tt27 $out h0 e0]} { return "no entropy row at tt/27" }
     set froot [file join [faults::dir] spec_pulldown]
     file mkdir $froot
     if {![file exists [file join $froot venv]]} {
@@ -95,7 +102,7 @@ test fault_pulldown_doubled_fails_skew_and_entropy {
     set lines [regexp -all -inline -line {^(?:skew_mean|entropy) +sch +tt/27 .*$} $o3]
     foreach l $lines { puts "  $l" }
     if {![regexp -line "^skew_mean +sch +tt/27 .* FAIL" $o3]} { return "skew_mean at tt/27 did not fail" }
-    if {![regexp -line {^entropy +sch +tt/27 +>= \S+ bit +.*? ([-0-9.eE+]+) bit +\S+ bit +(PASS|FAIL)} $o3 -> h1 e1]} { return "no entropy row at tt/27 for the faulted cell" }
+    if {![entropy_tt27 $o3 h1 e1]} { return "no entropy row at tt/27 for the faulted cell" }
     if {$e1 ne "FAIL"} { return "entropy at tt/27 did not fail" }
     if {$e0 eq "FAIL" && !($h1 < $h0)} { return "entropy at tt/27 failed without the fault ($h0 bit) and the fault did not lower it ($h1 bit)" }
 }

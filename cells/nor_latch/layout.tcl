@@ -66,9 +66,6 @@ proc latch::draw {S cell} {
     set rows [L::rows [expr {max($wn, $bwn)}] [expr {max($wp, $bwp)}] 4 $xd]
     dict with rows {}
     lassign $levels y3 y1 y2 y4
-    set rx0 [expr {$nwx + 0.13}]
-    set rx1 [expr {$rx0 + $ring}]
-    set ry1 [expr {$nwy1 + 0.13 + $ring}]
     foreach side {a b} {
         set s [expr {$side eq "a" ? -1 : 1}]
         set n [nets $side $nor]
@@ -132,7 +129,7 @@ proc latch::draw {S cell} {
         L::pin $out metal1 [expr {$s * 1.88 - 0.115}] [expr {$y1 - 0.115}] [expr {$s * 1.88 + 0.115}] [expr {$y1 + 0.115}]
     }
     # n-well, n-tap strip and VPWR rail; p-tap guard ring and VGND rail
-    L::frame $nwx $nwy0 $nwy1 $xd $tap0 $tap1 $rx0 $rx1 $ry1 $ring
+    L::frame $rows
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
         y1 $y1 y2 $y2 y3 $y3 yp $yp]
 }

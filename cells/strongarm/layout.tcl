@@ -37,9 +37,6 @@ proc sa::draw {S cell} {
     set rows [L::rows [expr {max($wt / 2.0, $win, $wn, $bwn)}] [expr {max($wpre, $wp, $bwp)}] 6 $xd]
     dict with rows {}
     lassign $levels ya yb yc yd ye yf
-    set rx0 [expr {$nwx + 0.13}]
-    set rx1 [expr {$rx0 + $ring}]
-    set ry1 [expr {$nwy1 + 0.13 + $ring}]
     # device widths per gate column
     set nw [dict create 0.22 [expr {$wt / 2.0}] 0.66 $win 1.10 $wn 1.54 $wn 1.98 $bwn 2.42 $bwn]
     set pw [dict create 0.22 $wpre 0.66 $wpre 1.10 $wp 1.54 $wpre 1.98 $bwp 2.42 $bwp]
@@ -112,7 +109,7 @@ proc sa::draw {S cell} {
     L::rect li1 -1.705 [expr {$yc - 0.085}] 1.705 [expr {$yc + 0.085}]
     L::pin CLK li1 -0.085 [expr {$yc - 0.085}] 0.085 [expr {$yc + 0.085}]
     # n-well, n-tap strip and VPWR rail; p-tap guard ring and VGND rail
-    L::frame $nwx $nwy0 $nwy1 $xd $tap0 $tap1 $rx0 $rx1 $ry1 $ring
+    L::frame $rows
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
         y1 $yd y2 $ye y3 $ya]
 }

@@ -45,7 +45,8 @@ loosened. The entropy row is judged on the mean over banks recomputed from the M
 - Commit sources, small views, datasheets and short reports; never GDS, waveforms or extraction
   output. Commit every test fixture. Waive no rule.
 - Ask a package registry only for packages the project imports.
-- Never compile with `-march=native`.
+- Never compile for the host's own instruction set (gcc's native-architecture flag): gcc 12.2
+  miscompiles under it on some hosts.
 - Name no process or kit that is not on the machine, in tests too: a test of a wrong kit name
   uses the made-up name `nokit`.
 - Project files speak of the specification: a limit is the specification's.

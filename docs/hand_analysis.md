@@ -62,8 +62,8 @@ Latch detail:
 - nand: the feedback devices' weighted offset 20.1 mV, 1.45 ps; the stack's input device 1.94 ps; release edge 13.85 V/ns; typical resolution 115 ps; switching 40.5 fJ + crowbar 6.5 fJ.
 
 StrongARM detail: tail node at 0.29 V and tail current 492 uA at the start of
-evaluation (3-device operating point, inputs tied at VDD); integration time 20 ps, integration gain
-1.41. The input-referred noise is the pair's
+evaluation (3-device operating point, inputs tied at VDD); integration time 20 ps.
+The input-referred noise is the pair's
 channel noise integrated over the integration time, sigma^2 = 4 kT gamma / (gm t_int).
 
 ### Why the StrongARM's time equivalent is fair
