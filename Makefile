@@ -11,14 +11,18 @@
 #   make characterize balance skew, Monte Carlo (40), noise skew, MNR at the CI
 #                     corners, schematic and extracted -> build/results/ci*
 #   make entropy      entropy model on the CI results -> build/entropy/ci
-#   make layout       the three cell layouts: Magic DRC, KLayout DRC, LVS, checks,
+#   make layout       the three cell layouts drawn in Magic, then signed off on
+#                     their GDS read back: Magic and KLayout DRC, LVS, checks,
 #                     R+C extraction -> build/layout, build/results/layout
-#   make drc          the layouts' DRC verdicts (Magic drc(full), KLayout sky130A_mr)
-#   make lvs          the layouts' LVS verdicts (netgen, pins and sizes)
-#   make pex          the R+C extracted cells' balance skew at the CI corners
-#   make bank         the bank laid out whole (bank/bank_build.tcl): DRC, LVS, R+C extraction,
-#                     cells in the array; then the bank benches (current, leakage, start-up,
-#                     energy) on the schematic banks and the extracted one -> build/results/bank_*
+#   make drc          the layouts' DRC verdicts (Magic drc(full) on the drawing
+#                     and on the GDS, KLayout sky130A_mr on the GDS)
+#   make lvs          the layouts' LVS verdicts (netgen, pins, sizes, port order)
+#   make pex          the R+C netlists and the extracted cells' balance skew at
+#                     the CI corners
+#   make bank         the bank laid out whole (bank/bank_build.tcl): DRC, LVS and R+C
+#                     extraction on its GDS read back, cells in the array; then the
+#                     bank benches (current, leakage, start-up, energy) on the
+#                     schematic banks and the extracted one -> build/results/bank_*
 #   make views        the LEF of each cell and of the bank into views/ (committed)
 #   make datasheet    docs/datasheet.md from the results (bench/datasheet.tcl)
 #   make spec-check   every spec row against the measured figures
@@ -62,7 +66,10 @@ nominal: spec
 layout: spec
 	$(STAGE) layout $(TCLSH) layout/layout.tcl
 
-drc lvs pex: layout
+# the layouts drawn and signed off again (every earlier result removed), then
+# one gate's verdict per cell: a layout run that fails still gives its verdicts
+drc lvs pex: spec
+	-$(STAGE) layout $(TCLSH) layout/layout.tcl
 	$(TCLSH) layout/signoff.tcl $@
 
 characterize: spec layout

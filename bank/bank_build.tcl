@@ -1,28 +1,36 @@
-# bank/bank_build.tcl -- the bank of the spec's topology laid out whole, checked
-# and extracted.
+# bank/bank_build.tcl -- the bank of the spec's topology laid out whole, signed
+# off on its GDS and extracted.
 #
-#   tclsh bank/bank_build.tcl ?-form ci|full?
+#   tclsh bank/bank_build.tcl ?-form ci|full? ?-stop signoff|all?
 #
-# Needs the cell layouts (make layout). Steps, each printed as it starts:
-#   1. plan (bank/bank_plan.tcl) and drawing in Magic (bank/bank_layout.tcl):
-#      Magic full DRC, GDS, LVS netlist, LEF, R+C extraction of the whole bank
-#   2. KLayout sky130A_mr.drc (feol, beol, offgrid)
-#   3. netgen LVS against the bank netlist of bank/bank.tcl: the entropy cells
-#      compared device by device (their schematic sub-circuit is given in full),
-#      the kit's standard cells at cell level
-#   4. PNGs (docs/img/layout_bank*.png); the LEF stays in build/ (make views
+# Needs the cell layouts (make layout). Steps, each printed as it starts (every
+# earlier result removed first):
+#   1. plan (bank/bank_plan.tcl) and drawing in Magic (bank/bank_layout.tcl,
+#      bank/bank_draw.tcl) with the kit's standard-cell layouts copied into
+#      build/ (nothing is written under $PDK_ROOT): Magic full DRC of the
+#      drawing, GDS, LEF
+#   2. the GDS read back into a fresh Magic (layout/readback.tcl): Magic full
+#      DRC, the LVS netlist; KLayout sky130A_mr.drc (feol, beol, offgrid) on
+#      the GDS
+#   3. netgen LVS against the bank netlist of bank/bank.tcl, every cell
+#      compared device by device (the entropy cell's schematic sub-circuit and
+#      the kit's standard-cell netlists given in full), and the port order
+#   With -stop signoff the run ends here (the damaged copies of the gate tests).
+#   4. R+C extraction of the GDS read back (layout/pex.tcl)
+#   5. PNGs (docs/img/layout_bank*.png); the LEF stays in build/ (make views
 #      copies it to views/rastab_bank.lef, a test compares the two)
-#   5. the balance skew of the cells inside the array: the edge cells and the
+#   6. the balance skew of the cells inside the array: the edge cells and the
 #      centre cell, each as its extracted cell netlist with the loads its Q and
 #      QN carry in the extracted bank (wire capacitance from the bank's R+C
 #      netlist, less the cell's own, plus the XOR input on Q), at the form's
 #      corners (mismatch off)
-#   6. the bank benches (bench/bank_bench.tcl): the schematic banks of the
+#   7. the bank benches (bench/bank_bench.tcl): the schematic banks of the
 #      form (every topology) and the extracted bank netlist (supply current,
 #      leakage, first valid bit, energy), at tt/27 C (ci) or every corner
 #      (full), all in one pool of parallel runs
-# Results: build/results/bank_layout/<top>.tcl, build/results/bank_<form>/ and
-# build/results/bank_<form>_extracted/.
+# A gate (drc, lvs, pex) that fails prints its reason and ends the run with
+# status 1. Results: build/results/bank_layout/<top>.tcl, build/results/bank_<form>/
+# and build/results/bank_<form>_extracted/.
 
 namespace eval bbuild {
     variable here [file dirname [file normalize [info script]]]
@@ -44,9 +52,24 @@ proc bbuild::cell_build {S top} {
     list $cdir $r
 }
 
-# Plan and draw; returns Magic's result dict. fault: optional Tcl file of
-# drawing commands run after the drawing (checks/faults.tcl).
-proc bbuild::draw {S top n dir {fault ""} {pex 1}} {
+# The kit's layouts of the standard cells a plan places, copied into dir/hd/
+# (Magic writes .ext files beside the layouts it extracts; the kit stays as it is).
+proc bbuild::copy_std_cells {plan dir} {
+    set src [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+    set hd [file join $dir hd]
+    file mkdir $hd
+    set masters [lsort -unique [lmap i [dict get $plan insts] { lindex $i 1 }]]
+    foreach m $masters {
+        if {![string match sky130_fd_sc_hd__* $m]} continue
+        set f [file join $src $m.mag]
+        if {![file readable $f]} { ng::die "standard-cell layout not found: $f" }
+        file copy -force $f [file join $hd $m.mag]
+    }
+}
+
+# Plan and draw into dir (emptied first); returns {ok why result}, the result
+# being Magic's with the plan's figures.
+proc bbuild::draw {S top n dir} {
     lassign [cell_build $S $top] cdir cres
     set sub [dict get $S cells $top subckt]
     set p [bplan::plan $S $top $n [dict get $cres geometry] [file join $cdir $sub.lef]]
@@ -55,42 +78,35 @@ proc bbuild::draw {S top n dir {fault ""} {pex 1}} {
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
     set fh [open [file join $dir plan.tcl] w]; puts $fh $p; close $fh
-    set ::env(RASTAB_BANK_DIR) $dir
-    set ::env(RASTAB_LAYOUT_FAULT) $fault
-    set ::env(RASTAB_BANK_NOPEX) [expr {!$pex}]
+    copy_std_cells $p $dir
     set log [file join $dir magic.log]
-    catch {lay::magic [file join $bbuild::here bank_layout.tcl] >$log 2>@1}
-    set res [file join $dir result.tcl]
-    if {![file readable $res]} { ng::die "Magic did not finish the bank (see $log)" }
-    set fh [open $res]; set r [read $fh]; close $fh
-    dict merge $r [dict create plan [dict get $p info]]
+    set st [lay::magic [file join $bbuild::here bank_layout.tcl] $log [list RASTAB_BANK_DIR $dir]]
+    set r [lay::result_of [file join $dir result.tcl] "Magic (drawing, see $log)" $st why]
+    if {$r eq ""} { return [list 0 $why ""] }
+    list 1 "" [dict merge $r [dict create plan [dict get $p info]]]
 }
 
-# The schematic for LVS: the kit's standard cells (included in place), the
-# entropy cell's sub-circuit with its sizes, the bank.
-proc bbuild::schematic {S top n dir} {
-    set cs [lvs::schematic $S $top [file join $dir cell.sch.spice]]
-    set fh [open $cs]; set ct [read $fh]; close $fh
-    set f [file join $dir bank.sch.spice]
-    set fh [open $f w]
-    puts $fh "* [bank::name $top $n]: schematic for LVS (bank/bank.tcl)\n.include [bank::hd_spice]\n$ct\n[bank::netlist $S $top $n]"
-    close $fh
-    return $f
-}
-
-# DRC (both tools) and LVS of a drawn bank: dict magic_drc klayout_drc
-# klayout_categories lvs lvs_message.
+# DRC (Magic on the drawing and on the GDS read back, KLayout on the GDS) and
+# LVS (netgen and port order, on the GDS read back) of a drawn bank: dict of
+# gates {drc {ok why} lvs {ok why}} and the figures.
 proc bbuild::check {S top n dir r} {
     set name [bank::name $top $n]
-    set out [dict create magic_drc [dict get $r drc]]
-    lassign [lay::klayout_drc $dir $name] nk rep cats
-    dict set out klayout_drc $nk
-    dict set out klayout_categories $cats
-    set sch [schematic $S $top $n $dir]
-    lassign [lvs::run [file join $dir $name.lvs.spice] $name $sch $name $dir] ok rep msg
-    dict set out lvs $ok
-    dict set out lvs_message $msg
-    return $out
+    lassign [lay::readback $dir $name] rok rwhy rb
+    set sch [expr {$rok ? [lvs::bank_schematic $S $top $n $dir] : ""}]
+    lay::add [lay::drc_gate $dir $name $rok $rwhy] [lay::lvs_gate $dir $name $sch $rok $rwhy]
+}
+
+# One verdict line per gate: "bank <gate> PASS|FAIL <reason>".
+proc bbuild::verdicts {res} {
+    set lines {}
+    foreach g {drc lvs pex} {
+        if {![dict exists $res gates $g]} continue
+        lassign [dict get $res gates $g] ok why
+        set what [dict get {drc "Magic drc(full) on the drawing and on the GDS read back, KLayout sky130A_mr on the GDS"
+            lvs "netgen on the GDS read back, port order" pex "R+C netlist of the GDS read back"} $g]
+        lappend lines [format "bank  %-4s %s  %s" $g [expr {$ok ? "PASS" : "FAIL"}] [expr {$ok ? $what : $why}]]
+    }
+    join $lines \n
 }
 
 # Total capacitance (F) on every net of a netlist, nodes n and n.<k> counted
@@ -149,21 +165,46 @@ proc bbuild::array_skew {SX top loads corners dir} {
 
 if {[info exists argv0] && [file tail $argv0] eq "bank_build.tcl"} {
     set S [spec::load]
-    set o [ng::options [dict create form ci] $argv]
+    set o [ng::options [dict create form ci stop all] $argv]
     set form [dict get $o form]
+    if {[dict get $o stop] ni {signoff all}} { ng::die "-stop must be signoff or all, not '[dict get $o stop]'" }
     set top [dict get $S bank topology]
     set n [spec::value $S bank N]
     set name [bank::name $top $n]
     set dir [ng::build_dir bank_layout]
+    set f [file join [ng::build_dir results bank_layout] $top.tcl]
+    # no result of an earlier run survives this one; the stamp marks the
+    # flow's start (a test shows that nothing under $PDK_ROOT is newer)
+    file delete -force $f
+    set fh [open [file join [ng::build_dir results bank_layout] $top.started] w]; puts $fh [clock seconds]; close $fh
     set t0 [clock seconds]
-    bbuild::say "drawing $name in Magic (plan, DRC, GDS, LVS netlist, LEF, R+C extraction)"
-    set r [bbuild::draw $S $top $n $dir]
+    bbuild::say "drawing $name in Magic (plan, DRC, GDS)"
+    lassign [bbuild::draw $S $top $n $dir] ok why r
+    if {!$ok} {
+        puts "bank  draw FAIL  $why"
+        exit 1
+    }
     set plan [dict get $r plan]
-    bbuild::say [format "%.1f x %.1f um, %d met3 tracks, Magic DRC %d ([expr {[clock seconds] - $t0}] s)" \
-        [dict get $plan width] [dict get $plan height] [dict get $plan tracks] [dict get $r drc]]
-    bbuild::say "KLayout DRC and netgen LVS"
+    bbuild::say [format "%.1f x %.1f um, %d met3 tracks ([expr {[clock seconds] - $t0}] s)" \
+        [dict get $plan width] [dict get $plan height] [dict get $plan tracks]]
+    bbuild::say "the GDS read back: Magic DRC, LVS netlist; KLayout DRC; netgen LVS"
     set res [dict merge [dict create area [dict get $r area] bbox [dict get $r bbox]] $plan [bbuild::check $S $top $n $dir $r]]
-    bbuild::say [format "KLayout DRC %d, LVS %s" [dict get $res klayout_drc] [dict get $res lvs_message]]
+    set failed [expr {![lindex [dict get $res gates drc] 0] || ![lindex [dict get $res gates lvs] 0]}]
+    if {!$failed && [dict get $o stop] eq "all"} {
+        bbuild::say "R+C extraction of the GDS read back"
+        lassign [lay::pex $dir $name] pok pmsg
+        dict set res gates pex [list $pok [expr {$pok ? "" : $pmsg}]]
+        dict set res pex_message $pmsg
+        set failed [expr {!$pok}]
+    }
+    puts [bbuild::verdicts $res]
+    if {$failed || [dict get $o stop] eq "signoff"} {
+        dict set res complete 1
+        set fh [open $f.tmp w]; puts $fh $res; close $fh
+        file rename -force $f.tmp $f
+        bbuild::say "done in [expr {[clock seconds] - $t0}] s: [expr {$failed ? "FAILED" : "DRC and LVS clean"}] ($f)"
+        exit [expr {$failed ? 1 : 0}]
+    }
     set img [file join $spec::root docs img]
     lay::render [file join $dir $name.gds] [file join $img layout_bank.png] 1400
     # a detail: the first four cells, their XORs, a clock driver and the straps
@@ -179,11 +220,11 @@ if {[info exists argv0] && [file tail $argv0] eq "bank_build.tcl"} {
     bbuild::say "balance skew of cells [join $probe {, }] in the array at [llength $corners] corner(s)"
     dict set res array_loads $loads
     dict set res array_skew [bbuild::array_skew $SX $top $loads $corners [ng::build_dir bank_layout array]]
-    # the bank benches: the schematic banks of the form and the extracted bank,
-    # in one pool of parallel runs
-    set f [file join [ng::build_dir results bank_layout] $top.tcl]
+    dict set res complete 1
     set fh [open $f.tmp w]; puts $fh $res; close $fh
     file rename -force $f.tmp $f
+    # the bank benches: the schematic banks of the form and the extracted bank,
+    # in one pool of parallel runs
     bbuild::say "bank benches: the schematic banks and the extracted bank (some minutes each)"
     bankb::run_all $S $form [bankb::jobs $S $form [file join $dir $name.pex.spice]]
     foreach k $probe {
@@ -191,7 +232,5 @@ if {[info exists argv0] && [file tail $argv0] eq "bank_build.tcl"} {
             [expr {[lindex [dict get $loads $k] 0] * 1e15}] [expr {[lindex [dict get $loads $k] 1] * 1e15}] \
             [join [lmap {ct t} [dict get $res array_skew $k] { format "%s %.1f fs" [join $ct /] [expr {$t * 1e15}] }] ", "]]
     }
-    set ok [expr {[dict get $res magic_drc] == 0 && [dict get $res klayout_drc] == 0 && [dict get $res lvs]}]
-    bbuild::say "done in [expr {[clock seconds] - $t0}] s: [expr {$ok ? "DRC and LVS clean" : "FAILED"}] ($f)"
-    if {!$ok} { ng::die "the bank layout failed DRC or LVS (see $dir)" }
+    bbuild::say "done in [expr {[clock seconds] - $t0}] s: DRC and LVS clean, extracted ($f)"
 }

@@ -522,6 +522,16 @@ proc bplan::plan {S top n cellgeo celllef} {
         set yt [lindex $ytrack $t]
         lappend labels [list $net met3 $x0 [expr {$yt - $trackw / 2}] [expr {$x0 + 0.3}] [expr {$yt + $trackw / 2}] 0]
     }
+    # the pins numbered in the order of the netlist's .subckt line (LVS
+    # compares the two orders)
+    if {![regexp -line {^\.subckt \S+ (.*)$} [bank::netlist $S $top $n] -> order]} { error "bank plan: no .subckt line in the bank netlist" }
+    set pins {}
+    foreach net $order {
+        set l [lsearch -all -inline -index 0 [lmap l $labels { if {[lindex $l end]} { set l } else continue }] $net]
+        if {[llength $l] != 1} { error "bank plan: [llength $l] pins for port $net" }
+        lappend pins [lindex $l 0]
+    }
+    set labels [concat $pins [lmap l $labels { if {[lindex $l end]} continue else { set l } }]]
     set shapes [lmap s $shapes { list [lindex $s 0] {*}[lmap v [lrange $s 1 4] { r5 $v }] }]
     set ytop [expr {$Yc + [lindex [dict get $cm size] 1]}]
     dict create insts $insts shapes $shapes labels $labels \

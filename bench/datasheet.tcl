@@ -193,10 +193,11 @@ proc ds::write {S form out} {
         lappend L "## The bank laid out" "" \
             [format "%s: %.1f x %.1f um (%.0f um^2), %d cells at a %.2f um pitch (every other one mirrored), %d met3 tracks;" \
                 [bank::name $top $N] [dict get $bl width] [dict get $bl height] [dict get $bl area] [dict get $bl cells] [dict get $bl pitch] [dict get $bl tracks]] \
-            [format "Magic full DRC %d, KLayout sky130A_mr.drc (feol, beol, offgrid) %d, netgen LVS: %s (entropy cells compared device by device)." \
-                [dict get $bl magic_drc] [dict get $bl klayout_drc] [dict get $bl lvs_message]] \
-            "Built by \`make bank\` (bank/bank_plan.tcl places and routes, bank/bank_layout.tcl draws in Magic); the standard cells are the kit's," \
-            "read in place from \$PDK_ROOT." "" {![the bank](img/layout_bank.png)} "" {![detail: four cells, their XORs, a clock driver, straps](img/layout_bank_detail.png)} ""
+            [format "Magic full DRC %d on the drawing and %d on the GDS read back, KLayout sky130A_mr.drc (feol, beol, offgrid) %d on the GDS," \
+                [dict get $bl magic_drc] [dict get $bl magic_drc_gds] [dict get $bl klayout_drc]] \
+            "netgen LVS on the netlist of the GDS read back: [dict get $bl lvs_message], port order as the schematic's (every cell compared device by device)." \
+            "Built by \`make bank\` (bank/bank_plan.tcl places and routes, bank/bank_layout.tcl draws in Magic, layout/readback.tcl and" \
+            "layout/pex.tcl sign off and extract the GDS); the standard cells are the kit's layouts, copied into build/ before Magic reads them." "" {![the bank](img/layout_bank.png)} "" {![detail: four cells, their XORs, a clock driver, straps](img/layout_bank_detail.png)} ""
     }
     # ---- hand-over
     set e [get $ent [list $top tt 27]]

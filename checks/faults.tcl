@@ -4,7 +4,8 @@
 #
 #   faults::resize S cell device factor   one device's width times factor
 #   faults::swap_outputs S cell            Q and QN pins exchanged
-#   faults::spec_text S edits              the spec with dict edits (for loader faults)
+#   faults::tree, faults::apply            a patch of tests/cases/faults/
+#                                          applied to a copy of the source tree
 
 source [file join [file dirname [info script]] .. spec spec.tcl]
 
@@ -52,80 +53,146 @@ proc faults::swap_outputs {S cell} {
     respec $S $tag $cell [write [file join [dir] $tag.spice] $t]
 }
 
-# --- layout faults: Magic Tcl drawn after the cell (layout/build_cell.tcl sources
-# the file with the cell's geometry in $geo and the helpers of layout/lib.tcl).
-# Returns the fault file's path.
-proc faults::layout_fault {name {vars {}}} {
-    set body [dict get {
-        cut_spacing {
-            # two mcons $gap um apart (mcon.2 asks for 0.19 um) on an island of
-            # li1 and met1 1 um above the cell, clean otherwise; the left cut
-            # is fixed, the right one starts $gap to its right
-            set y [expr {[dict get $geo ymax] + 1.0}]
-            set x0 -0.265
-            set x1 [expr {-0.095 + $gap}]
-            L::rect li1 $x0 [expr {$y - 0.085}] [expr {$x1 + 0.17}] [expr {$y + 0.085}]
-            L::rect mcon $x0 [expr {$y - 0.085}] -0.095 [expr {$y + 0.085}]
-            L::rect mcon $x1 [expr {$y - 0.085}] [expr {$x1 + 0.17}] [expr {$y + 0.085}]
-            L::rect metal1 [expr {$x0 - 0.06}] [expr {$y - 0.115}] [expr {$x1 + 0.23}] [expr {$y + 0.115}]
+# --- planted faults in the layouts and in the schematics' port lines -------
+# Each is a patch under tests/cases/faults/ whose first line says it is a
+# deliberate test bug. It is applied to a copy of the source tree
+# (build/faults/<tag>/src, with its own build/ beside it), and the copy's own
+# flow is run on it; the product reads no fault switch. A patch defines what
+# it damages:
+#   proc fault::cell {S cell geo}  Magic Tcl drawn after a cell's drawing
+#                                  (appended to the copy of the cell's drawing
+#                                  script, whose draw proc it wraps)
+#   proc fault::bank {plan}        the same after the bank's drawing
+#                                  (bank/bank_draw.tcl)
+#   set fault::swaps {{a b} ...}   port names swapped in the schematic's
+#                                  .subckt line, each pair whose two names are
+#                                  both on it (the cell's netlist; bank/bank.tcl)
+
+variable faults::tree_dirs {spec layout cells bank bench checks model hand}
+
+# What each planted fault must do to the sign-off gates of a design it
+# damages: gate -> PASS, or {FAIL regexp that the reason must match}.
+variable faults::expect {
+    short             {drc PASS lvs {FAIL {do not match}}}
+    open              {drc PASS lvs {FAIL {do not match}}}
+    cut_spacing_under {drc {FAIL {on the drawing: .*mcon\.2.*on the GDS read back: .*mcon\.2.*KLayout sky130A_mr: .*ct\.2}} lvs PASS}
+    cut_spacing_at    {drc PASS lvs PASS}
+    w_past            {drc PASS lvs {FAIL {property errors \(w circuit1: }}}
+    w_inside          {drc PASS lvs PASS pex PASS}
+    l_past            {drc PASS lvs {FAIL {property errors \(l circuit1: }}}
+    tie_q_vgnd        {drc PASS lvs {FAIL {do not match}}}
+    tie_inputs        {drc PASS lvs {FAIL {do not match}}}
+    open_via          {drc PASS lvs {FAIL {do not match}}}
+    load_q            {drc PASS lvs PASS}
+    ring_gap          {lvs PASS structure {FAIL {ring: guard ring open}}}
+    q_stub            {lvs PASS structure {FAIL {mirror: Q and QN not mirror images}}}
+}
+
+# A fault run's verdicts (dict gate -> {PASS|FAIL reason}) against what the
+# fault must do: "" or what differs. Prints each verdict.
+proc faults::judge {fault v} {
+    variable expect
+    dict for {g w} [dict get $expect $fault] {
+        if {![dict exists $v $g]} { return "no $g verdict" }
+        lassign [dict get $v $g] k why
+        puts "  $g $k $why"
+        lassign $w want re
+        if {$k ne $want} { return "$g: $k where $want was expected ($why)" }
+        if {$want eq "FAIL" && ![regexp -- $re $why]} { return "$g fails, but not for the planted reason /$re/: $why" }
+    }
+    return ""
+}
+
+proc faults::patch_dir {} { file join $::spec::root tests cases faults }
+
+# What a patch defines: dict cell 0|1 bank 0|1 swaps {...}.
+proc faults::patch_info {patch} {
+    set t [read $patch]
+    if {![regexp {^# DELIBERATE TEST BUG} $t]} { error "$patch: a planted fault's first line must say it is a deliberate test bug" }
+    set i [interp create]
+    $i eval [prelude]
+    $i eval $t
+    set out [dict create cell [expr {[$i eval {info procs ::fault::cell}] ne ""}] \
+        bank [expr {[$i eval {info procs ::fault::bank}] ne ""}] \
+        swaps [$i eval {expr {[info exists ::fault::swaps] ? $::fault::swaps : {}}}]]
+    interp delete $i
+    return $out
+}
+
+# What precedes a patch: the fault namespace, with the folder of the patches
+# (a patch may source a helper from there).
+proc faults::prelude {} {
+    format "namespace eval ::fault { variable dir {%s} }\n" [patch_dir]
+}
+
+# A fresh copy of the source tree for one damaged design: returns its root
+# (the copy in <root>/src, its builds in <root>/build).
+proc faults::tree {tag} {
+    variable tree_dirs
+    set root [file join [dir] $tag]
+    file delete -force $root
+    file mkdir [file join $root src docs img] [file join $root build]
+    foreach d $tree_dirs { file copy [file join $::spec::root $d] [file join $root src $d] }
+    return $root
+}
+
+# Swap each pair of port names that are both on a .subckt line of file f.
+proc faults::swap_ports {f swaps} {
+    set n 0
+    set out {}
+    foreach line [split [read $f] \n] {
+        if {[string match -nocase "*.subckt *" $line]} {
+            foreach pair $swaps {
+                lassign $pair a b
+                if {[regexp "\\m$a\\M" $line] && [regexp "\\m$b\\M" $line]} {
+                    regsub -all "\\m$a\\M" $line "\x01" line
+                    regsub -all "\\m$b\\M" $line $a line
+                    set line [string map [list "\x01" $b] $line]
+                    incr n
+                }
+            }
         }
-        short_q_qn {
-            # a met2 bar from the Q riser to the QN riser
-            set y [dict get $geo y1]
-            set x [expr {[dict get $S cells $cell kind] eq "latch" ? 1.88 : 2.20}]
-            L::via1 $x $y
-            L::via1 [expr {-$x}] $y
-            L::hwire metal2 [expr {-$x}] $x $y 0.26
-        }
-        open_q {
-            # cut the output riser of the right half between the NMOS and PMOS rows
-            set x [expr {[dict get $S cells $cell kind] eq "latch" ? 1.88 : 2.20}]
-            set y [dict get $geo y2]
-            L::box [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-            magic::erase metal1
-        }
-        ring_gap {
-            # a gap in the top edge of the guard ring
-            L::box -0.5 [expr {[dict get $geo ymax] - 0.4}] 0.5 [dict get $geo ymax]
-            magic::erase psubdiff
-            magic::erase psubdiffcont
-        }
-        q_stub {
-            # a met1 stub on the Q riser only: Q and QN no longer mirror images
-            set x [expr {[dict get $S cells $cell kind] eq "latch" ? 1.88 : 2.20}]
-            set y [dict get $geo y1]
-            L::rect metal1 $x [expr {$y - 0.115}] [expr {$x + 0.35}] [expr {$y + 0.115}]
-        }
-        load_q_side {
-            # a long met2 run on the regenerating node of the Q side (NOR: xb)
-            set y [dict get $geo y2]
-            L::via1 0.66 $y
-            L::hwire metal2 0.5 2.9 $y 0.3
-            L::vwire metal2 2.75 0.6 $y 0.3
-            L::hwire metal2 -2.9 2.9 0.75 0.3
-            L::vwire metal2 -2.75 0.6 [expr {[dict get $geo ymax] - 0.6}] 0.3
-            L::hwire metal2 -2.9 2.9 [expr {[dict get $geo ymax] - 0.75}] 0.3
-        }
-        missize_p {
-            # the PMOS on the b half's feedback gate of a latch drawn at width
-            # $fault_w um in the layout only (netgen allows 1 %)
-            magic::select cell bp_fb
-            magic::delete
-            L::dev bp_fb p $fault_w [spec::value $S cells $cell sizes l] 0.22 [dict get $geo yp]
-        }
-        missize {
-            # the NMOS on the b half's feedback gate (latch; StrongARM: latch NMOS)
-            # drawn at width $fault_w um in the layout only (netgen allows 1 %)
-            set inst [expr {[dict get $S cells $cell kind] eq "latch" ? "bn_fb" : "bn1_10"}]
-            set w $fault_w
-            set xc [expr {[dict get $S cells $cell kind] eq "latch" ? 0.22 : 1.10}]
-            magic::select cell $inst
-            magic::delete
-            L::dev $inst n $w [spec::value $S cells $cell sizes [expr {[dict get $S cells $cell kind] eq "latch" ? "l" : "ln"}]] $xc [dict get $geo yn]
-        }
-    } $name]
-    # the fault's parameters (e.g. gap 0.185), set before its drawing commands
-    set head [join [lmap {k v} $vars { list set $k $v }] \n]
-    set tag [join [concat $name [lmap {k v} $vars { string cat $k $v }]] _]
-    write [file join [dir] layout_$tag.tcl] "$head\n$body"
+        lappend out $line
+    }
+    if {!$n} { error "no port pair of {$swaps} on a .subckt line of $f" }
+    write $f [join $out \n]
+}
+
+# Apply a patch to the copy at root for a design (a cell of the spec, or
+# "bank"); for the bank a cell patch damages the bank's cell. Returns the
+# files it changed.
+proc faults::apply {root patch S design} {
+    set info [patch_info $patch]
+    set text [read $patch]
+    set src [file join $root src]
+    set name [file tail $patch]
+    set changed {}
+    set cell [expr {$design eq "bank" ? [dict get $S bank topology] : $design}]
+    if {[llength [dict get $info swaps]]} {
+        set f [file join $src [expr {$design eq "bank" ? "bank/bank.tcl" : [dict get $S cells $cell file]}]]
+        swap_ports $f [dict get $info swaps]
+        lappend changed $f
+    }
+    if {[dict get $info bank] && $design eq "bank"} {
+        set f [file join $src bank bank_draw.tcl]
+        write $f "[read $f]\n# ---- appended by checks/faults.tcl: the deliberate test bug tests/cases/faults/$name ----\n[prelude]$text
+rename ::bdraw::draw ::bdraw::draw_clean
+proc ::bdraw::draw {plan} { ::bdraw::draw_clean \$plan; ::fault::bank \$plan }\n"
+        lappend changed $f
+    } elseif {[dict get $info cell]} {
+        set kind [dict get $S cells $cell kind]
+        set f [file join $src [dict get $S cells $cell layout]]
+        write $f "[read $f]\n# ---- appended by checks/faults.tcl: the deliberate test bug tests/cases/faults/$name ----\n[prelude]$text
+rename ::${kind}::draw ::${kind}::draw_clean
+proc ::${kind}::draw {S cell} { set geo \[::${kind}::draw_clean \$S \$cell\]; ::fault::cell \$S \$cell \$geo; return \$geo }\n"
+        lappend changed $f
+    }
+    if {![llength $changed]} { error "$patch damages nothing of design $design" }
+    return $changed
+}
+
+# The shell prefix that runs a command of the copy at root: its own build
+# directory, the copy's spec.
+proc faults::env {root} {
+    format "cd '%s' && env -u RASTAB_SPEC RASTAB_BUILD='%s'" [file join $root src] [file join $root build]
 }

@@ -3,8 +3,11 @@
 #   layck::ring dir sub      the p-tap guard ring is present and closed: every
 #                            point of a loop along the ring's centre line lies on
 #                            p-tap (psubdiff or its contacts) of the top cell
+#                            (dir/sub.mag: the top cell as read back from its GDS),
+#                            and every shape but the p-well lies inside it
 #   layck::mirror dir        Q and QN: their geometry (every layer of the net,
-#                            from Magic's net selection) mirrored about x = 0
+#                            from Magic's net selection on the GDS read back,
+#                            dir/net_Q.mag and net_QN.mag) mirrored about x = 0
 #                            matches within one grid step (5 nm)
 #   layck::caps pex          total extracted capacitance on Q and on QN agree
 #                            within `cap_tol` (relative)
@@ -18,7 +21,9 @@ namespace eval layck {
     variable cap_tol 0.02
 }
 
-# Rectangles per layer of a .mag file's own paint: dict layer -> list of {x0 y0 x1 y1}.
+# Rectangles per layer of a .mag file's own paint (not Magic's DRC error
+# markers, which a cell saved after a DRC check carries): dict layer -> list
+# of {x0 y0 x1 y1}.
 proc layck::rects {mag} {
     if {![file readable $mag]} { return -code error "no layout $mag" }
     set fh [open $mag]; set t [read $fh]; close $fh
@@ -27,7 +32,7 @@ proc layck::rects {mag} {
     foreach line [split $t \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
-            if {$layer ni {checkpaint labels}} { dict lappend d $layer [list $a $b $c $e] }
+            if {$layer ni {checkpaint labels} && ![string match error_* $layer]} { dict lappend d $layer [list $a $b $c $e] }
         }
         if {[regexp {^use } $line]} { set layer "" }
     }
@@ -44,7 +49,7 @@ proc layck::covered {rs x y} {
 
 proc layck::ring {dir sub} {
     variable unit; variable ring_width
-    set d [rects [file join $dir $sub.mag]]
+    if {[catch {rects [file join $dir $sub.mag]} d]} { return [list 0 $d] }
     set rs {}
     foreach l {psubdiff psubdiffcont} { if {[dict exists $d $l]} { lappend rs {*}[dict get $d $l] } }
     if {![llength $rs]} { return [list 0 "no p-tap in the cell"] }
@@ -55,8 +60,11 @@ proc layck::ring {dir sub} {
         set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
         set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $e)}]
     }
-    # every paint shape of the cell must lie inside that box
+    # every paint shape of the cell must lie inside that box; the p-well that
+    # the GDS carries around the ring's taps (read back as pwell) reaches past
+    # it by its enclosure, as wells may
     dict for {l shapes} $d {
+        if {$l eq "pwell"} continue
         foreach r $shapes {
             lassign $r a b c e
             if {$a < $x0 || $b < $y0 || $c > $x1 || $e > $y1} {
@@ -84,8 +92,9 @@ proc layck::ring {dir sub} {
 
 proc layck::mirror {dir} {
     variable grid; variable unit
-    set q [rects [file join $dir net_Q.mag]]
-    set qn [rects [file join $dir net_QN.mag]]
+    if {[catch {rects [file join $dir net_Q.mag]} q] || [catch {rects [file join $dir net_QN.mag]} qn]} {
+        return [list 0 "no geometry of Q or QN in $dir"]
+    }
     if {![dict size $q] || ![dict size $qn]} { return [list 0 "no geometry for Q or QN"] }
     set bad {}
     foreach l [lsort -unique [concat [dict keys $q] [dict keys $qn]]] {

@@ -1,10 +1,14 @@
-# layout/build_cell.tcl -- draw one entropy cell in Magic, check it and write
-# its views. Run by layout/layout.tcl:
-#   RASTAB_CELL=nor magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build_cell.tcl
+# layout/build_cell.tcl -- draw one entropy cell in Magic and write its GDS.
+# Run by layout/layout.tcl (lay::build):
+#   RASTAB_CELL=nor RASTAB_LAYOUT_DIR=<dir> magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build_cell.tcl
 #
-# Writes into build/layout/<cell>/: <subckt>.mag, .gds, the Magic DRC report
-# (drc.txt), the LVS netlist (<subckt>.lvs.spice), the R+C extracted netlist
-# (<subckt>.pex.spice) and result.tcl (area, DRC count, pin list).
+# Writes into <dir> (emptied first): <subckt>.mag and the generated devices,
+# the Magic drc(full) report of the drawn database (drc.txt), <subckt>.gds, its
+# LEF view <subckt>.lef and
+# result.tcl (drawn area and box, DRC count, the drawing's geometry), written
+# last, so that a run that stopped leaves no result. Everything that is signed
+# off (DRC, LVS, R+C extraction) is done on the GDS read back
+# (layout/readback.tcl, layout/pex.tcl).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spec spec.tcl]
@@ -14,8 +18,8 @@ set cell $::env(RASTAB_CELL)
 if {![dict exists $S cells $cell]} { puts stderr "no cell '$cell' in the spec"; quit -noprompt }
 set sub [dict get $S cells $cell subckt]
 set kind [dict get $S cells $cell kind]
-set out [expr {[info exists ::env(RASTAB_LAYOUT_DIR)] ? $::env(RASTAB_LAYOUT_DIR) : [file join $here .. build layout $cell]}]
-# a fresh directory: no stale generated devices
+set out $::env(RASTAB_LAYOUT_DIR)
+# a fresh directory: no stale generated devices or results
 file delete -force $out
 file mkdir $out
 cd $out
@@ -26,60 +30,27 @@ cellname writeable $sub true
 box position 0 0
 snap internal
 # the cell's drawing (spec key layout): namespace <kind>, proc draw
-source [file join $here .. [dict get $S cells $cell layout]]
+source [file join $spec::root [dict get $S cells $cell layout]]
 set geo [${kind}::draw $S $cell]
-set order [expr {$kind eq "latch" ? {S R Q QN VPWR VGND} : {CLK INA INB Q QN VPWR VGND}}]
-# port order as in the schematic subcircuit
+# port order as in the schematic subcircuit (README: pins)
 set i 1
-foreach p $order { port $p index $i; incr i }
-# optional planted fault (checks/faults.tcl writes it): a Tcl file of drawing commands
-if {[info exists ::env(RASTAB_LAYOUT_FAULT)] && $::env(RASTAB_LAYOUT_FAULT) ne ""} {
-    source $::env(RASTAB_LAYOUT_FAULT)
-}
+foreach p [L::port_order $kind] { port $p index $i; incr i }
 select top cell
 set bb [box values]
 save $sub
 writeall force
 
-# DRC, full style
+# DRC of the drawn database, full style (the GDS is checked again when read back)
 drc style drc(full)
 lassign [L::drc_errors] ndrc why
-set fh [open drc.txt w]
-puts $fh "magic drc(full) errors: $ndrc"
-foreach {msg boxes} $why { puts $fh "[llength $boxes]  $msg" }
-close $fh
+L::drc_report drc.txt $ndrc $why
 
-# GDS
 gds write $sub.gds
-
-# LVS netlist
-L::lvs_netlist $sub
-
-# the results so far (the R+C extraction below may fail on a broken layout)
-set area [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1]) * 0.005 * 0.005}]
-set fh [open result.tcl w]
-puts $fh [dict create cell $cell subckt $sub area $area drc $ndrc \
-    bbox [lmap v $bb {expr {$v * 0.005}}] geometry $geo]
-close $fh
-
-# R+C extraction (flat)
-L::pex $sub
-
-# the geometry of the output nets (Q, QN), for the mirror-symmetry check
-foreach net {Q QN} {
-    load ${sub}_flat
-    select clear
-    findlabel $net
-    select area metal1
-    select net
-    select save net_$net
-    load net_$net
-    save net_$net
-}
-load $sub
-
-# LEF view of the cell
+# the LEF view (an abstract of the drawing: pins, obstructions, size)
 lef write $sub.lef
 
+set area [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1]) * 0.005 * 0.005}]
+L::write_result result.tcl [dict create cell $cell subckt $sub area $area drc $ndrc \
+    bbox [lmap v $bb {expr {$v * 0.005}}] geometry $geo]
 puts "LAYOUT $cell area [format %.2f $area] um^2, magic drc errors $ndrc"
 quit -noprompt

@@ -52,11 +52,14 @@ proc L::mcon {x y} {
     rect metal1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
 }
 
-# met1 -> met2 via at (x, y) with both landings.
+# met1 -> met2 via at (x, y) with both landings. Magic writes a via1 cut to
+# GDS only where the via region holds the cut (0.15 um) with its 0.055 um
+# border all round, so the region is 0.26 um square; the metals reach 0.03 um
+# further left and right (0.085 um enclosure of the cut on one pair of sides).
 proc L::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via [expr {$x - 0.075}] [expr {$y - 0.075}] [expr {$x + 0.075}] [expr {$y + 0.075}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # Horizontal / vertical wires of a given width, centred on the line.
@@ -164,6 +167,11 @@ proc L::pin {name layer x0 y0 x1 y1 {idx ""}} {
     if {$idx ne ""} { magic::port index $idx }
 }
 
+# The pin order of a cell kind, as in its schematic subcircuit (README: pins).
+proc L::port_order {kind} {
+    expr {$kind eq "latch" ? {S R Q QN VPWR VGND} : {CLK INA INB Q QN VPWR VGND}}
+}
+
 # Magic DRC error count from "drc listall why" (not "drc count").
 proc L::drc_errors {} {
     magic::select top cell
@@ -173,6 +181,40 @@ proc L::drc_errors {} {
     set why [magic::drc listall why]
     foreach {msg boxes} $why { incr n [llength $boxes] }
     list $n $why
+}
+
+# A Magic DRC report: the count, each rule with its count and up to five
+# boxes (um), and a closing line; layout/layout.tcl (lay::magic_drc) refuses
+# a report without it.
+proc L::drc_report {file n why} {
+    set fh [open $file w]
+    puts $fh "magic drc(full) errors: $n"
+    foreach {msg boxes} $why {
+        puts $fh "[llength $boxes]  $msg"
+        foreach b [lrange $boxes 0 4] { puts $fh "    at [lmap v $b {expr {$v * 0.005}}] um" }
+    }
+    puts $fh "end of magic drc report"
+    close $fh
+}
+
+# A result dict, written whole or not at all (a run that stops midway leaves
+# no result behind).
+proc L::write_result {file d} {
+    set fh [open $file.tmp w]; puts $fh $d; close $fh
+    file rename -force $file.tmp $file
+}
+
+# Read dir/top.gds into a fresh Magic working in dir/sub (emptied first),
+# with top loaded and selected; the named outputs of an earlier run in dir
+# are removed first.
+proc L::read_gds {dir top sub outputs} {
+    foreach f $outputs { file delete -force [file join $dir $f] }
+    file delete -force [file join $dir $sub]
+    file mkdir [file join $dir $sub]
+    cd [file join $dir $sub]
+    magic::gds read [file join $dir $top.gds]
+    magic::load $top
+    magic::select top cell
 }
 
 # LVS netlist of the loaded cell (hierarchical; netgen flattens what it must).

@@ -249,11 +249,16 @@ manifest {
   view.verilog        {what "behavioural Verilog of the bank"           evidence {{file views/rastab_bank.v} {test model_bias_statistics}}}
   view.datasheet      {what "datasheet comparing the three cells"       evidence {{file docs/datasheet.md} {test committed_datasheet_matches_the_results}}}
   fault.pulldown      {what "planted: a NOR pull-down doubled in width" evidence {{test fault_pulldown_doubled_fails_skew_and_entropy} {test fault_nor_pulldown_doubled_breaks_balance}}}
-  fault.load_q        {what "planted: an extra metal run loading only Q" evidence {{test fault_load_on_q_side_fails_extracted_skew}}}
-  fault.short_q_qn    {what "planted: Q shorted to QN"                  evidence {{test gate_lvs_short_q_qn_fails}}}
-  fault.cut_spacing   {what "planted: a cut spacing one grid step under the rule" evidence {{test gate_drc_magic_cut_spacing_fails} {test gate_drc_klayout_cut_spacing_fails}}}
-  fault.open_net      {what "planted: a net opened"                     evidence {{test gate_lvs_open_q_fails}}}
-  fault.missize       {what "planted: a key device mis-sized in the layout only" evidence {{test gate_lvs_wider_past_tolerance_fails} {test fault_missize_*_property_error}}}
+  fault.load_q        {what "planted: an extra metal run loading only Q's side (in the GDS)" evidence {{test fault_load_q_nor}}}
+  fault.short         {what "planted: two nets shorted (Q to QN in each cell, two tracks in the bank)" evidence {{test fault_short_*}}}
+  fault.cut_spacing   {what "planted: a cut spacing one grid step under the rule, and one at it" evidence {{test fault_cut_spacing_under_*} {test fault_cut_spacing_at_*}}}
+  fault.open_net      {what "planted: a net opened (an output riser in each cell, a track in the bank)" evidence {{test fault_open_nor} {test fault_open_nand} {test fault_open_sa} {test fault_open_bank}}}
+  fault.missize       {what "planted: W and L just past netgen's 1 % in the layout only, W just inside" evidence {{test fault_w_past_*} {test fault_l_past_*} {test fault_w_inside_*} {test gate_missize_steps_straddle_the_setup_tolerance}}}
+  fault.port_swap     {what "planted: two ports swapped in a schematic's .subckt line" evidence {{test fault_swap_inputs_*} {test fault_swap_outputs_*} {test fault_swap_both_*}}}
+  fault.ties          {what "planted: Q tied to VGND, the inputs tied together, a contact removed" evidence {{test fault_tie_q_vgnd_*} {test fault_tie_inputs_*} {test fault_open_via_*}}}
+  fault.structure     {what "planted: a guard-ring gap, a stub on one output" evidence {{test fault_ring_gap_nor} {test fault_q_stub_nor}}}
+  gate.inputs         {what "every sign-off gate fails on a missing, cut or garbled input" evidence {{test gate_*_fails} {test gate_*_fail}}}
+  kit.untouched       {what "nothing written under the kit by the bank flow" evidence {{test kit_unchanged_by_the_bank_flow} {test kit_check_catches_a_written_file}}}
   later.aging         {what "aging: per-device threshold shifts, power-up Markov model (-60..60 mV, 1 mV steps)" evidence {}}
   later.sram6t        {what "6T power-up cell with its write-and-read pattern test (at most 16x16)" evidence {}}
   later.tero          {what "TERO pair"                                 evidence {}}

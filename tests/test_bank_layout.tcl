@@ -1,8 +1,10 @@
-# The bank laid out whole: the results of `make bank` (Magic and
-# KLayout DRC, netgen LVS with the entropy cells compared device by device, the
-# cells' balance skew inside the extracted array, the extracted bank's bench),
-# and the DRC and LVS seen to fail on faults planted on a copy of the bank in
-# build/faults (drawn again without extraction).
+# The bank laid out whole: the results of `make bank` (Magic DRC on the
+# drawing and on the GDS read back, KLayout DRC, netgen LVS on the GDS read
+# back with every cell compared device by device and the port order, the R+C
+# extraction, the cells' balance skew inside the extracted array, the extracted
+# bank's bench); the fixed list of planted faults (tests/cases/faults/), each a
+# patch applied to a copy of the source tree whose own bank flow runs; and the
+# kit left unwritten.
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join $tl_root bank bank_build.tcl]
 source [file join $tl_root checks faults.tcl]
@@ -16,19 +18,32 @@ set r [slurp $f]
 
 test bank_drc_both_tools {
     if {$r eq ""} { return "no bank layout results $f (make bank)" }
-    puts [format "  %s: %.1f x %.1f um, Magic DRC %d, KLayout DRC %d" $name [dict get $r width] [dict get $r height] \
-        [dict get $r magic_drc] [dict get $r klayout_drc]]
-    if {[dict get $r magic_drc] != 0} { return "Magic full DRC: [dict get $r magic_drc] errors" }
-    if {[dict get $r klayout_drc] != 0} { return "KLayout DRC: [dict get $r klayout_drc] errors ([dict get $r klayout_categories])" }
+    puts [format "  %s: %.1f x %.1f um, Magic DRC %d on the drawing, %d on the GDS read back, KLayout DRC %d" $name \
+        [dict get $r width] [dict get $r height] [dict get $r magic_drc] [dict get $r magic_drc_gds] [dict get $r klayout_drc]]
+    if {![lindex [dict get $r gates drc] 0]} { return [lindex [dict get $r gates drc] 1] }
+    foreach k {magic_drc magic_drc_gds klayout_drc} { if {[dict get $r $k] != 0} { return "$k [dict get $r $k]" } }
 }
 test bank_lvs_transistor_level_cells {
     if {$r eq ""} { return "no bank layout results" }
     if {![dict get $r lvs]} { return [dict get $r lvs_message] }
-    # the entropy cell must have been compared as a circuit of devices, not a box
+    puts "  [dict get $r lvs_message]"
+    # every cell compared as a circuit of devices, not a box: the entropy cell
+    # and each standard cell extracted from the GDS read back
     set rep [slurp [file join [ng::build_dir bank_layout] lvs.report]]
     set sub [dict get $S cells $top subckt]
-    if {![regexp "Circuit 1: $sub" $rep]} { return "netgen did not compare $sub as a circuit" }
-    if {[regexp -nocase "$sub\[^\\n\]*black box" $rep]} { return "$sub was treated as a black box" }
+    foreach c [concat $sub [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} [bank::netlist $S $top $n]]]] {
+        if {![regexp "Circuit 1: $c " $rep]} { return "netgen did not compare $c as a circuit" }
+        if {[regexp -nocase "$c\[^\\n\]*black box" $rep]} { return "$c was treated as a black box" }
+    }
+    lassign [lvs::port_order [file join [ng::build_dir bank_layout] $name.lvs.spice] $name [file join [ng::build_dir bank_layout] bank.sch.spice] $name] ok msg
+    puts "  $msg"
+    if {!$ok} { return $msg }
+}
+test bank_pex_of_the_gds {
+    if {$r eq ""} { return "no bank layout results" }
+    if {![dict exists $r gates pex]} { return "no R+C extraction verdict" }
+    if {![lindex [dict get $r gates pex] 0]} { return [lindex [dict get $r gates pex] 1] }
+    puts "  R+C netlist of the GDS read back: [dict get $r pex_message]"
 }
 test bank_array_cells_measured {
     if {$r eq ""} { return "no bank layout results" }
@@ -66,51 +81,85 @@ test split_check_catches_a_changed_device {
     if {$d eq ""} { return "a changed device went unseen" }
 }
 
-# Faults on a copy of the bank, drawn again (no extraction).
-proc bank_fault {tag text} {
-    global S top n
-    set dir [file join [faults::dir] bank_$tag]
-    file mkdir $dir
-    set ff [faults::write [file join [faults::dir] bank_$tag.tcl] $text]
-    set fr [bbuild::draw $S $top $n $dir $ff 0]
-    list $dir $fr
-}
-# Two tracks of different nets that share an x range, and a point in it.
-proc two_tracks {plan} {
-    set tr {}
-    foreach s [dict get $plan shapes] {
-        lassign $s l x0 y0 x1 y1
-        if {$l eq "met3" && $x1 - $x0 > 3.0} { lappend tr [list $x0 $y0 $x1 $y1] }
+# --- the fixed list of planted faults, on the bank -------------------------
+# Each is a patch applied to a copy of the source tree: the bank's drawing
+# (short, open, spacing: the copy's bank drawn from this run's cell layout)
+# or the bank's cell (W and L: the copy's cell drawn first). The copy's
+# bank/bank_build.tcl -stop signoff then gives the DRC and LVS verdicts; what
+# each fault must do: faults::expect (checks/faults.tcl).
+set fixed {short open cut_spacing_under cut_spacing_at w_past l_past}
+set cmds {}; set logs {}; set roots {}
+foreach fault $fixed {
+    set root [faults::tree ${fault}_bank]
+    set changed [faults::apply $root [file join [faults::patch_dir] $fault.tcl] $S bank]
+    set e [faults::env $root]
+    if {[string match *bank_draw.tcl [lindex $changed 0]]} {
+        # the bank's cell as this run built it
+        file mkdir [file join $root build layout]
+        file copy [ng::build_dir layout $top] [file join $root build layout $top]
+        set pre ""
+    } else {
+        set pre "$e tclsh layout/layout.tcl $top > ../layout.out 2>&1;"
     }
-    foreach a $tr {
-        foreach b $tr {
-            lassign $a ax0 ay0 ax1 ay1; lassign $b bx0 by0 bx1 by1
-            if {$by0 > $ay1 && $by0 - $ay1 < 0.5 && min($ax1, $bx1) - max($ax0, $bx0) > 2.0} {
-                return [list [expr {max($ax0, $bx0) + 1.0}] $ay1 $by0]
-            }
-        }
-    }
-    error "no two neighbouring tracks found"
+    lappend cmds "$pre $e tclsh bank/bank_build.tcl -stop signoff > ../bank.out 2>&1; echo \$? > ../bank.status"
+    lappend logs [file join $root run.log]
+    lappend roots $root
 }
-set plan [slurp [file join [ng::build_dir bank_layout] plan.tcl]]
+ng::run_jobs $cmds $logs 0 "planted bank faults"
+foreach fault $fixed root $roots {
+    test fault_${fault}_bank {
+        set st [string trim [slurp [file join $root bank.status]]]
+        set out [slurp [file join $root bank.out]]
+        if {$st ni {0 1}} { return "bank_build.tcl ended with status '$st': [string range $out end-300 end]" }
+        if {[regexp -line {while executing|invoked from within|^rastab: } $out]} { return "bank_build.tcl stopped with an error: [string range $out end-300 end]" }
+        set v [dict create]
+        foreach {- g k why} [regexp -all -inline -line {^bank +(drc|lvs) +(PASS|FAIL) +(.*)$} $out] { dict set v $g [list $k $why] }
+        set d [faults::judge $fault $v]
+        if {$d ne ""} { return $d }
+    }
+}
 
-test fault_bank_tracks_shorted_caught_by_lvs {
-    if {$plan eq ""} { return "no bank plan (make bank)" }
-    lassign [two_tracks $plan] x ya yb
-    lassign [bank_fault short [format "L::rect metal3 %.3f %.3f %.3f %.3f\n" [expr {$x - 0.2}] [expr {$ya - 0.1}] [expr {$x + 0.2}] [expr {$yb + 0.1}]]] dir fr
-    set c [bbuild::check $S $top $n $dir $fr]
-    puts "  met3 bridge at x = [format %.2f $x] um: LVS says: [dict get $c lvs_message]"
-    if {[dict get $c lvs]} { return "LVS passed two shorted nets" }
+# --- ports swapped in the bank's .subckt line (bank/bank.tcl of a copy): LVS
+# alone must fail against this run's layout (DRC zero)
+foreach fault {swap_inputs swap_outputs swap_both} {
+    test fault_${fault}_bank {
+        if {$r eq ""} { return "no bank layout results" }
+        foreach k {magic_drc magic_drc_gds klayout_drc} { if {[dict get $r $k] != 0} { return "the layout is not DRC clean ($k)" } }
+        set root [faults::tree ${fault}_bank]
+        faults::apply $root [file join [faults::patch_dir] $fault.tcl] $S bank
+        lassign [run_cmd sh -c "[faults::env $root] tclsh checks/lvs.tcl bank [file join [ng::build_dir bank_layout] $name.lvs.spice]"] st out
+        puts "  DRC 0 (this run's layout); $out"
+        if {$st != 1} { return "checks/lvs.tcl ended with status $st (1 expected): $out" }
+        if {![regexp {^LVS bank: FAIL: port order differs} $out]} { return "LVS did not fail on the port order alone: $out" }
+    }
 }
-test fault_bank_cut_spacing_caught_by_both_drcs {
-    if {$plan eq ""} { return "no bank plan (make bank)" }
-    # a second via2 0.30 um beside the first one on the first long track
-    set v [lsearch -inline -index 0 [dict get $plan shapes] via2]
-    lassign $v - x0 y0 x1 y1
-    lassign [bank_fault cut [format "L::rect via2 %.3f %.3f %.3f %.3f\n" [expr {$x0 + 0.3}] $y0 [expr {$x1 + 0.3}] $y1]] dir fr
-    set c [bbuild::check $S $top $n $dir $fr]
-    puts "  via2 pair 0.30 um apart: Magic DRC [dict get $c magic_drc], KLayout DRC [dict get $c klayout_drc] ([dict get $c klayout_categories])"
-    if {[dict get $c magic_drc] == 0} { return "Magic DRC missed the cut spacing" }
-    if {[dict get $c klayout_drc] == 0} { return "KLayout DRC missed the cut spacing" }
+
+# --- nothing under the kit written by the bank flow -------------------------
+# Files under root newer than the stamp file.
+proc kit_changes {root stamp} {
+    if {![file readable $stamp]} { error "no stamp $stamp" }
+    split [string trim [exec find $root -newer $stamp -type f]] \n
+}
+test kit_unchanged_by_the_bank_flow {
+    # the stamp of this run's bank flow; the planted faults' bank flows ran since
+    set stamp [file join [ng::build_dir results bank_layout] $top.started]
+    set ch [lsearch -all -inline -not [kit_changes $::env(PDK_ROOT) $stamp] ""]
+    puts "  [llength $ch] file(s) under $::env(PDK_ROOT) changed since the bank flow started ([clock format [file mtime $stamp] -format %T])"
+    if {[llength $ch]} { return "the kit changed: [lrange $ch 0 4]" }
+}
+test kit_check_catches_a_written_file {
+    # planted: a copy of a standard cell's folder as a kit, one file written into it
+    set kit [file join [ng::build_dir tests kit] sky130A libs.ref sky130_fd_sc_hd mag]
+    file mkdir $kit
+    set src [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag sky130_fd_sc_hd__xor2_1.mag]
+    file copy -force $src $kit
+    file mtime [file join $kit sky130_fd_sc_hd__xor2_1.mag] [expr {[clock seconds] - 100}]
+    set stamp [file join [ng::build_dir tests kit] stamp]
+    set fh [open $stamp w]; close $fh
+    file mtime $stamp [expr {[clock seconds] - 50}]
+    set fh [open [file join $kit sky130_fd_sc_hd__xor2_1.ext] w]; puts $fh "planted"; close $fh
+    set ch [kit_changes [ng::build_dir tests kit] $stamp]
+    puts "  planted: an .ext file written into a copy of the kit's folder: found [llength $ch] ([lmap c $ch { file tail $c }])"
+    if {[llength $ch] != 1} { return "the check found [llength $ch] changed file(s), not the one written" }
 }
 done

@@ -1,9 +1,12 @@
-# Cell layouts: the results of `make layout` (Magic and KLayout DRC,
-# netgen LVS, guard ring, Q/QN mirror symmetry and capacitance, area, extracted
-# balance skew), and every check seen to fail on a planted fault drawn on a
-# copy of the NOR cell (and a mis-sized device in each topology) in build/faults.
+# Cell layouts: the results of `make layout` (Magic DRC on the drawing and on the
+# GDS read back, KLayout DRC, netgen LVS with the port order, guard ring, Q/QN
+# mirror symmetry and capacitance, area, extracted balance skew); the fixed
+# list of planted faults (tests/cases/faults/), each a patch applied to a copy
+# of the source tree whose own flow runs on every cell; and each gate fed a
+# missing, truncated or garbled input.
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join $tl_root layout layout.tcl]
+source [file join $tl_root layout signoff.tcl]
 source [file join $tl_root checks faults.tcl]
 
 set S [spec::load]
@@ -13,15 +16,27 @@ set rdir [ng::build_dir results layout]
 foreach c $cells {
     set f [file join $rdir $c.tcl]
     set r [slurp $f]
+    set lres($c) $r
     test layout_${c}_drc {
         if {$r eq ""} { return "no layout results $f (make layout)" }
-        puts "  $c: area [format %.2f [dict get $r area]] um^2, Magic DRC [dict get $r magic_drc], KLayout DRC [dict get $r klayout_drc]"
-        if {[dict get $r magic_drc] != 0} { return "Magic full DRC: [dict get $r magic_drc] errors" }
-        if {[dict get $r klayout_drc] != 0} { return "KLayout DRC: [dict get $r klayout_drc] errors ([dict get $r klayout_categories])" }
+        puts "  $c: area [format %.2f [dict get $r area]] um^2, Magic DRC [dict get $r magic_drc] on the drawing,\
+            [dict get $r magic_drc_gds] on the GDS read back, KLayout DRC [dict get $r klayout_drc]"
+        if {![lindex [dict get $r gates drc] 0]} { return [lindex [dict get $r gates drc] 1] }
+        foreach k {magic_drc magic_drc_gds klayout_drc} { if {[dict get $r $k] != 0} { return "$k [dict get $r $k]" } }
     }
     test layout_${c}_lvs {
         if {$r eq ""} { return "no layout results" }
+        puts "  $c: [dict get $r lvs_message]"
         if {![dict get $r lvs]} { return [dict get $r lvs_message] }
+        # the netlist netgen compared was extracted from the GDS read back, with
+        # the schematic's port order
+        set d [ng::build_dir layout $c]
+        set sub [dict get $S cells $c subckt]
+        set lay [file join $d $sub.lvs.spice]
+        if {![file exists [file join $d gds $sub.ext]]} { return "no extraction of the GDS read back in [file join $d gds]" }
+        lassign [lvs::port_order $lay $sub [file join $d $sub.sch.spice] $sub] ok msg
+        puts "  $c: $msg"
+        if {!$ok} { return $msg }
     }
     # the area is KLayout's box of the GDS; Magic's box of the drawn cell, grown
     # by the 0.125 um implant enclosure of the taps at the cell's edge
@@ -43,10 +58,11 @@ foreach c $cells {
     # the extracted cell re-simulated at the CI corners
     test layout_${c}_extracted {
         if {$r eq ""} { return "no layout results" }
+        foreach g {pex skew} { if {![lindex [dict get $r gates $g] 0]} { return "$g: [lindex [dict get $r gates $g] 1]" } }
         set xs [dict get $r extracted_skew]
-        set want [spec::corner_list $S ci]
-        puts "  $c extracted balance: [join [lmap {ct v} $xs {format "%s %.1f fs" [join $ct /] [expr {$v * 1e15}]}] {, }]"
-        foreach ct $want {
+        puts "  $c R+C netlist of the GDS: [dict get $r pex_message]; extracted balance:\
+            [join [lmap {ct v} $xs {format "%s %.1f fs" [join $ct /] [expr {$v * 1e15}]}] {, }]"
+        foreach ct [spec::corner_list $S ci] {
             if {![dict exists $xs $ct] || ![string is double -strict [dict get $xs $ct]]} { return "no extracted balance at [join $ct /]" }
         }
     }
@@ -59,114 +75,245 @@ foreach c $cells {
     }
 }
 
-# Planted faults on the NOR cell (each drawn on a copy in build/faults).
-proc faulted {cell name {vars {}}} {
-    set tag [join [concat $name [lmap {k v} $vars { string cat $k $v }]] _]
-    set dir [file join [faults::dir] layout_$tag $cell]
-    set r [lay::build $cell $dir [faults::layout_fault $name $vars]]
-    list $dir $r
+# --- the fixed list of planted faults, on every cell ------------------------
+# Each runs the copy's layout/layout.tcl on the cell, then its
+# layout/signoff.tcl drc, lvs and pex. The copy's build starts with this run's
+# good results of the cell in it: the flow must remove them first. What each
+# fault must do: faults::expect (checks/faults.tcl).
+set top [dict get $S bank topology]
+set runs {}
+foreach fault {short open cut_spacing_under cut_spacing_at w_past w_inside l_past tie_q_vgnd tie_inputs open_via} {
+    foreach c $cells { lappend runs [list $fault $c] }
 }
-set sub [dict get $S cells nor subckt]
-proc lvs_of {cell dir} {
-    set s [dict get $::S cells $cell subckt]
-    set sch [lvs::schematic $::S $cell [file join $dir $s.sch.spice]]
-    lassign [lvs::run [file join $dir $s.lvs.spice] $s $sch $s $dir] ok rep msg
-    list $ok $rep $msg
-}
+# on the bank's cell: the Q-side load (DRC and LVS pass, the extracted skew
+# fails the skew_extracted row, judged below); the structure gate's guard-ring
+# gap and stub on one output
+foreach fault {load_q ring_gap q_stub} { lappend runs [list $fault $top] }
 
-# DRC gate: a cut (mcon) spacing one grid step (5 nm) under the 0.19 um rule
-# fails in each tool, naming the rule (Magic mcon.2, KLayout ct.2); exactly at
-# the rule both pass.
-lassign [faulted nor cut_spacing {gap 0.185}] under_dir under_r
-lassign [faulted nor cut_spacing {gap 0.19}] at_dir at_r
-set under_k [lay::klayout_drc $under_dir $sub]
-set at_k [lay::klayout_drc $at_dir $sub]
-test gate_drc_magic_cut_spacing_fails {
-    set t [slurp [file join $under_dir drc.txt]]
-    puts "  mcon 0.185 um apart: Magic: [string map {\n "; "} [string trim $t]]"
-    if {[dict get $under_r drc] == 0} { return "Magic DRC missed the cut spacing" }
-    if {![string match "*mcon.2*" $t]} { return "Magic DRC did not name mcon.2: $t" }
+set cmds {}; set logs {}; set roots {}
+foreach run $runs {
+    lassign $run fault c
+    set root [faults::tree ${fault}_$c]
+    faults::apply $root [file join [faults::patch_dir] $fault.tcl] $S $c
+    # this run's good results, which the copy's flow must not report
+    file mkdir [file join $root build results layout]
+    file copy -force [file join $rdir $c.tcl] [file join $root build results layout $c.tcl]
+    set e [faults::env $root]
+    lappend cmds "$e tclsh layout/layout.tcl $c > ../layout.out 2>&1; echo \$? > ../layout.status;\
+        for g in drc lvs pex; do $e tclsh layout/signoff.tcl \$g $c >> ../signoff.out 2>&1; done"
+    lappend logs [file join $root run.log]
+    lappend roots $root
 }
-test gate_drc_klayout_cut_spacing_fails {
-    lassign $under_k nk rep cats
-    puts "  mcon 0.185 um apart: KLayout: $nk error(s) ($cats)"
-    if {$nk == 0} { return "KLayout DRC missed the cut spacing" }
-    if {[lsearch -glob $cats {ct.2*}] < 0} { return "KLayout DRC did not name ct.2: $cats" }
-}
-test gate_drc_cut_spacing_at_rule_passes {
-    lassign $at_k nk rep cats
-    puts "  mcon 0.19 um apart: Magic [dict get $at_r drc] error(s), KLayout $nk ($cats)"
-    if {[dict get $at_r drc] != 0 || $nk != 0} { return "the spacing at the rule did not pass: Magic [dict get $at_r drc], KLayout $nk ($cats)" }
-}
+ng::run_jobs $cmds $logs 0 "planted layout faults"
 
-# LVS gate: Q shorted to QN and an opened output net fail; one device drawn
-# wider than the netlist by just over netgen's 1 % width tolerance fails with a
-# property error naming it, and one just inside the tolerance passes.
-foreach {name expect} {short_q_qn "Q shorted to QN" open_q "an opened output net"} {
-    test gate_lvs_${name}_fails {
-        lassign [faulted nor $name] dir r
-        lassign [lvs_of nor $dir] ok rep msg
-        puts "  $expect: LVS says: $msg"
-        if {$ok} { return "LVS passed $expect" }
+# The verdicts of one fault run: dict gate -> {PASS|FAIL reason}, or an error
+# naming what is missing (a run that stopped without a verdict).
+proc verdicts {root c} {
+    set st [string trim [slurp [file join $root layout.status]]]
+    set out [slurp [file join $root layout.out]]
+    if {$st ni {0 1}} { error "layout.tcl ended with status '$st' (a verdict is 0 or 1): [string range $out end-300 end]" }
+    if {[regexp -line {while executing|invoked from within|^rastab: } $out]} { error "layout.tcl stopped with an error: [string range $out end-300 end]" }
+    if {![regexp -line "^$c +area .*draw (ok|FAIL)" $out]} { error "layout.tcl printed no verdict line for $c" }
+    set v [dict create]
+    foreach {- g k why} [regexp -all -inline -line "^$c +(drc|lvs|pex) +(PASS|FAIL) +(.*)$" [slurp [file join $root signoff.out]]] {
+        dict set v $g [list $k $why]
     }
+    foreach g {drc lvs pex} { if {![dict exists $v $g]} { error "layout/signoff.tcl printed no $g verdict for $c" } }
+    # the structure gate from layout.tcl's own lines
+    if {![regexp -line "^$c +area .* structure (ok|FAIL)" $out -> k]} { error "layout.tcl printed no structure verdict for $c" }
+    set why ""
+    regexp -line {^      structure: (.*)$} $out -> why
+    dict set v structure [list [expr {$k eq "ok" ? "PASS" : "FAIL"}] $why]
+    return $v
 }
-set wp [spec::value $S cells nor sizes wp]
-foreach {name dw want} {wider_past_tolerance_fails 0.02 0 wider_inside_tolerance_passes 0.01 1} {
-    test gate_lvs_$name {
-        set w [format %.3f [expr {$wp + $dw}]]
-        lassign [faulted nor missize_p [list fault_w $w]] dir r
-        lassign [lvs_of nor $dir] ok rep msg
-        set t [slurp $rep]
-        set prop [regexp {Property errors were found|with property errors|had property errors} $t]
-        set lines [regexp -all -inline -line {^\s*w circuit1.*$} $t]
-        puts [format "  feedback PMOS %s um drawn for %s um (%+.2f %%): LVS says: %s %s" $w $wp \
-            [expr {100.0 * $dw / $wp}] $msg [string trim [lindex $lines 0]]]
-        if {$want} {
-            if {!$ok} { return "a device within the tolerance failed: $msg" }
-        } else {
-            if {$ok} { return "LVS passed a device wider than the tolerance" }
-            if {!$prop} { return "no property error reported" }
-            if {![llength $lines]} { return "the report names no width" }
+
+foreach run $runs root $roots {
+    lassign $run fault c
+    test fault_${fault}_$c {
+        set v [verdicts $root $c]
+        foreach line [regexp -all -inline -line {^planted: .*$} [slurp [file join $root build layout $c.magic.log]]] { puts "  $line" }
+        set d [faults::judge $fault $v]
+        if {$d ne ""} { return $d }
+        if {$fault eq "load_q"} {
+            # the row: |extracted skew| <= limit x Sigma of the schematic Monte Carlo
+            set ch [slurp [file join [ng::build_dir results ci] ${c}_tt_27.tcl]]
+            if {$ch eq ""} { return "no schematic characterization of $c at tt/27 C" }
+            set lim [dict get $S limits skew_extracted limit]
+            set sig [dict get $ch Sigma]
+            set x [slurp [file join $root build results layout $c.tcl]]
+            if {[dict exists $x extracted_skew {tt 27}]} {
+                set ratio [expr {abs([dict get $x extracted_skew {tt 27}]) / $sig}]
+                set what [format "extracted balance %.3f ps" [expr {[dict get $x extracted_skew {tt 27}] * 1e12}]]
+            } else {
+                # the search found no balance within its window: |skew| beyond it
+                set why [lindex [dict get $x gates skew] 1]
+                if {![regexp {tt/27: balance outside the search window} $why]} { return "no extracted skew at tt/27 C: $why" }
+                set win [bal::to_time $S $c [dict get [bal::defaults $S $c] bracket]]
+                set ratio [expr {$win / $sig}]
+                set what [format "extracted balance beyond the +-%.0f ps search window" [expr {$win * 1e12}]]
+            }
+            puts [format "  extra met2 on xb: %s, over %.2f Sigma (skew_extracted limit %.2f Sigma)" $what $ratio $lim]
+            if {$ratio <= $lim} { return "the skew_extracted row passed a loaded Q side" }
         }
     }
 }
-foreach c $cells {
-    test fault_missize_${c}_property_error {
-        set w [format %.3f [expr {round(0.97 * [spec::value $S cells $c sizes wn] / 0.005) * 0.005}]]
-        lassign [faulted $c missize [list fault_w $w]] dir r
-        lassign [lvs_of $c $dir] ok rep msg
-        set t [slurp $rep]
-        puts "  $c with its feedback/latch NMOS drawn 3 % narrower ($w um): LVS says: $msg"
-        if {$ok} { return "LVS passed a mis-sized device" }
-        if {![regexp {Property errors were found|with property errors|had property errors} $t]} { return "no property error reported" }
+
+# --- ports swapped in the schematic's .subckt line: LVS alone must fail ------
+# The layout is this run's (DRC zero); the copy's schematic has the swap. The
+# copy's checks/lvs.tcl compares it with the netlist of the GDS read back.
+set swaps {swap_inputs swap_outputs swap_both}
+set cmds {}; set logs {}; set sroots {}
+foreach fault $swaps {
+    foreach c $cells {
+        set root [faults::tree ${fault}_$c]
+        faults::apply $root [file join [faults::patch_dir] $fault.tcl] $S $c
+        set lay [file join [ng::build_dir layout $c] [dict get $S cells $c subckt].lvs.spice]
+        lappend cmds "[faults::env $root] tclsh checks/lvs.tcl $c $lay > ../lvs.out 2>&1; echo \$? > ../lvs.status"
+        lappend logs [file join $root run.log]
+        lappend sroots [list $fault $c $root]
     }
 }
-test fault_ring_gap_caught {
-    lassign [faulted nor ring_gap] dir r
-    lassign [layck::ring $dir $sub] ok msg
-    puts "  $msg"
-    if {$ok} { return "an open ring passed" }
+ng::run_jobs $cmds $logs 0 "port swaps"
+foreach s $sroots {
+    lassign $s fault c root
+    test fault_${fault}_$c {
+        if {$lres($c) eq ""} { return "no layout results of $c" }
+        foreach k {magic_drc magic_drc_gds klayout_drc} { if {[dict get $lres($c) $k] != 0} { return "the layout is not DRC clean ($k)" } }
+        set out [string trim [slurp [file join $root lvs.out]]]
+        set st [string trim [slurp [file join $root lvs.status]]]
+        puts "  DRC 0 (this run's layout); $out"
+        if {$st ne "1"} { return "checks/lvs.tcl ended with status '$st' (1 expected): $out" }
+        # netgen itself passes (it pairs pins by name); the port order fails
+        if {![regexp {^LVS \S+: FAIL: port order differs} $out]} { return "LVS did not fail on the port order alone: $out" }
+    }
 }
-test fault_q_stub_breaks_mirror {
-    lassign [faulted nor q_stub] dir r
-    lassign [layck::mirror $dir] ok msg
-    puts "  $msg"
-    if {$ok} { return "an asymmetric Q passed" }
+
+# --- the planted W and L straddle the setup's tolerance ----------------------
+test gate_missize_steps_straddle_the_setup_tolerance {
+    set setup [slurp [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]]
+    if {![regexp {lappend devices sky130_fd_pr__pfet_01v8\n.*?tolerance \{w ([0-9.]+)\} \{l ([0-9.]+)\}} $setup -> tw tl]} {
+        return "no MOS tolerance found in the netgen setup"
+    }
+    set i [interp create]
+    $i eval [faults::prelude]
+    $i eval [slurp [file join [faults::patch_dir] resize_common.tcl]]
+    set tol [$i eval {set ::fault::tol}]
+    puts "  netgen setup: w $tw, l $tl; the planted faults' tolerance $tol"
+    if {$tw != $tol || $tl != $tol} { interp delete $i; return "the setup's tolerance (w $tw, l $tl) is not the faults' ($tol)" }
+    foreach c $cells {
+        set latch [expr {[dict get $S cells $c kind] eq "latch"}]
+        foreach {k v} [list w [spec::value $S cells $c sizes wp] l [spec::value $S cells $c sizes [expr {$latch ? "l" : "lp"}]]] {
+            set past [$i eval [list fault::step $v past]]
+            set in [$i eval [list fault::step $v inside]]
+            puts [format "  %s %s %.3f um: past %.3f (%+.2f %%), inside %.3f (%+.2f %%)" $c $k $v $past \
+                [expr {100 * ($past / $v - 1)}] $in [expr {100 * ($in / $v - 1)}]]
+            if {$past / $v - 1 <= $tol || $past - $v > 0.0051 + $v * $tol} { interp delete $i; return "$c $k past step $past is not the first grid step past [expr {100 * $tol}] %" }
+            if {$k eq "w" && ($in / $v - 1 >= $tol || $in <= $v)} { interp delete $i; return "$c $k inside step $in is not inside the tolerance" }
+        }
+    }
+    interp delete $i
 }
-test fault_load_on_q_side_fails_extracted_skew {
-    lassign [faulted nor load_q_side] dir r
-    set X [dict remove $S _file]
-    dict set X cells nor file [file join $dir $sub.pex.spice]
-    dict set X cells nor subckt ${sub}_flat
-    set d [bal::search_deck $X nor [ng::build_dir tests layout] xskew]
-    set p [lindex [bal::balance_points $X nor [ng::run $d {lo hi lo_out hi_out unres undec}]] 0]
-    set f [file join [ng::build_dir results ci] nor_tt_27.tcl]
-    if {![file readable $f]} { return "no schematic characterization $f" }
-    set fh [open $f]; set ch [read $fh]; close $fh
-    set lim [dict get $S limits skew_extracted limit]
-    set ratio [expr {[dict get $p time] / [dict get $ch Sigma]}]
-    puts [format "  extra met2 on xb: extracted balance %.3f ps = %.2f Sigma (limit %.2f): %s" \
-        [expr {[dict get $p time] * 1e12}] $ratio $lim [dict get $p why]]
-    if {[dict get $p ok] && abs($ratio) <= $lim} { return "the extracted skew limit passed a loaded Q side" }
+
+# --- each gate with its input removed, cut short or garbled -----------------
+set gdir [ng::build_dir tests gates]
+set nor_dir [ng::build_dir layout nor]
+set nsub [dict get $S cells nor subckt]
+proc cut {src dst {keep 0.5}} {
+    set t [slurp $src]
+    set fh [open $dst w]; puts -nonewline $fh [string range $t 0 [expr {int([string length $t] * $keep)}]]; close $fh
+    return $dst
+}
+proc put {dst text} { set fh [open $dst w]; puts -nonewline $fh $text; close $fh; return $dst }
+
+test gate_magic_drc_report_cut_or_missing_fails {
+    set good [file join $nor_dir drc_gds.txt]
+    lassign [lay::magic_drc_verdict $good] ok n why
+    if {!$ok} { return "the good report fails: $why" }
+    set t [slurp $good]
+    foreach {what f} [list "closing line cut" [put [file join $gdir drc_cut.txt] [string map {"end of magic drc report" ""} $t]] \
+                          "no count" [put [file join $gdir drc_nocount.txt] [regsub {errors: \d+} $t "errors: some"]] \
+                          "missing" [file join $gdir drc_missing.txt]] {
+        lassign [lay::magic_drc_verdict $f] ok n why
+        puts "  Magic DRC report $what: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+        if {$ok} { return "a report with its $what passed" }
+    }
+}
+test gate_klayout_report_cut_log_short_or_tool_failed_fails {
+    set rep [file join $nor_dir klayout_drc.lyrdb]
+    set log [file join $nor_dir klayout_drc.log]
+    if {![lindex [lay::klayout_verdict $rep $log ""] 0]} { return "the good report fails" }
+    set l [slurp $log]
+    foreach {what args} [list "report cut in half" [list [cut $rep [file join $gdir k_cut.lyrdb]] $log ""] \
+                             "report missing" [list [file join $gdir k_none.lyrdb] $log ""] \
+                             "BEOL section missing from the log" [list $rep [put [file join $gdir k.log] [string map {"BEOL section" ""} $l]] ""] \
+                             "KLayout exited 1" [list $rep $log "exited with status 1"]] {
+        lassign [lay::klayout_verdict {*}$args] ok n - - why
+        puts "  KLayout $what: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+        if {$ok} { return "KLayout DRC with its $what passed" }
+    }
+    lassign [lay::klayout_drc $gdir nogds] ok n - - why
+    puts "  KLayout on a missing GDS: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+    if {$ok} { return "KLayout DRC of a missing GDS passed" }
+}
+test gate_lvs_report_cut_tool_failed_or_netlist_missing_fails {
+    set rep [file join $nor_dir lvs.report]
+    if {![lindex [lvs::verdict $rep ""] 0]} { return "the good report fails" }
+    set t [slurp $rep]
+    set cutf [put [file join $gdir lvs_cut.report] [string range $t 0 [expr {[string first "Final result" $t] - 1}]]]
+    foreach {what args} [list "report cut before its final result" [list $cutf ""] "report missing" [list [file join $gdir none.report] ""] \
+                             "netgen exited 1" [list $rep "exited with status 1"]] {
+        lassign [lvs::verdict {*}$args] ok why
+        puts "  netgen $what: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+        if {$ok} { return "LVS with its $what passed" }
+    }
+    set ldir [file join $gdir lvs]
+    file mkdir $ldir
+    lassign [lvs::check [file join $gdir none.spice] $nsub [file join $nor_dir $nsub.sch.spice] $nsub $ldir] ok rep why
+    puts "  layout netlist missing: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+    if {$ok} { return "LVS of a missing layout netlist passed" }
+    set garbled [put [file join $gdir garbled.lvs.spice] [regsub -line "^\\.subckt $nsub .*\$" [slurp [file join $nor_dir $nsub.lvs.spice]] ".subckt other S R Q QN VPWR VGND"]]
+    lassign [lvs::port_order $garbled $nsub [file join $nor_dir $nsub.sch.spice] $nsub] ok why
+    puts "  layout netlist without its .subckt line: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+    if {$ok} { return "a port order without the layout's subcircuit passed" }
+}
+test gate_pex_without_resistors_cut_or_missing_fails {
+    set net [file join $nor_dir $nsub.pex.spice]
+    lassign [lay::pex_verdict $net $nsub] ok why
+    if {!$ok} { return "the good R+C netlist fails: $why" }
+    puts "  this run's R+C netlist: $why"
+    set t [slurp $net]
+    foreach {what f} [list "resistors removed (a C-only netlist)" [put [file join $gdir c_only.spice] [regsub -all -line {^R\S*\s.*$} $t "* removed"]] \
+                          "capacitors removed" [put [file join $gdir r_only.spice] [regsub -all -line {^C\S*\s.*$} $t "* removed"]] \
+                          "cut before .ends" [put [file join $gdir cut.pex.spice] [regsub -line {^\.ends.*$} $t ""]] \
+                          "missing" [file join $gdir none.pex.spice]] {
+        lassign [lay::pex_verdict $f $nsub] ok why
+        puts "  R+C netlist $what: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+        if {$ok} { return "an R+C netlist with its $what passed" }
+    }
+}
+test gate_readback_and_structure_without_input_fail {
+    set d [file join $gdir nogds]
+    file delete -force $d
+    file mkdir $d
+    lassign [lay::readback $d $nsub {Q QN}] ok why
+    puts "  GDS read back from a folder without the GDS: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
+    if {$ok} { return "reading back a missing GDS passed" }
+    foreach {what res} [list ring [layck::ring $d $nsub] mirror [layck::mirror $d] caps [layck::caps [file join $d none.spice]]] {
+        puts "  $what without its input: [lindex $res 1]"
+        if {[lindex $res 0]} { return "the $what check passed without its input" }
+    }
+}
+test gate_signoff_without_or_with_cut_results_fails {
+    set b [file join $gdir signoff_build]
+    file delete -force $b
+    file mkdir [file join $b results layout]
+    file copy [file join $rdir nor.tcl] [file join $b results layout nor.tcl]
+    put [file join $b results layout nand.tcl] [dict remove [slurp [file join $rdir nand.tcl]] complete]
+    lassign [run_cmd env RASTAB_BUILD=$b [info nameofexecutable] [file join $tl_root layout signoff.tcl] lvs] st out
+    puts [join [lmap l [split $out \n] { string cat "  " $l }] \n]
+    if {$st != 1} { return "layout/signoff.tcl ended with status $st (1 expected)" }
+    if {![regexp -line {^nor +lvs +PASS} $out]} { return "the complete results did not pass" }
+    if {![regexp -line {^nand +lvs +FAIL .*cut short} $out]} { return "results without their closing key did not fail" }
+    if {![regexp -line {^sa +lvs +FAIL .*no layout results} $out]} { return "missing results did not fail" }
 }
 done

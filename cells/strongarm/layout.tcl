@@ -111,5 +111,5 @@ proc sa::draw {S cell} {
     # n-well, n-tap strip and VPWR rail; p-tap guard ring and VGND rail
     L::frame $rows
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
-        y1 $yd y2 $ye y3 $ya]
+        y1 $yd y2 $ye y3 $ya yp $yp]
 }

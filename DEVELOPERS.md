@@ -95,7 +95,17 @@ attempts (`docs/attempts.md`) show out of reach stays in the list with its best 
 - Mismatch is reseeded with `setseed K` before `mc_source`; `.option seed` pins every sample to
   one value. trnoise cannot be seeded in ngspice 45; trrandom under setseed repeats.
 - Magic batch: `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-  x.tcl`; DRC errors are counted from `drc listall why`. KLayout's sky130A_mr.drc checks nothing
-  without `-rd feol=1 -rd beol=1 -rd offgrid=1`. netgen exits 0 on a mismatch: a pass is only
-  `Circuits match uniquely.` with no property error and no pin-matching failure. R+C extraction:
-  flatten, `extract do resistance`, `extresist all`, `ext2spice extresist on`.
+  x.tcl`; DRC errors are counted from `drc listall why`. A Tcl error in a batch script still
+  exits 0: a step's result is written last, and a missing result is a failure. KLayout's
+  sky130A_mr.drc checks nothing without `-rd feol=1 -rd beol=1 -rd offgrid=1`. netgen exits 0 on
+  a mismatch: a pass is only `Circuits match uniquely.` in its final result with no property
+  error and no pin-matching failure; it pairs pins by name, so the port order of the two
+  `.subckt` lines is compared besides (checks/lvs.tcl). R+C extraction: flatten,
+  `extract do resistance`, `extresist all`, `ext2spice extresist on`.
+- Sign-off is on the GDS that is handed over: Magic draws and writes the GDS, a fresh Magic reads
+  it back for DRC, the LVS netlist and (in a process of its own) the R+C extraction, and KLayout
+  checks the same GDS. Magic writes a via1 cut only where the via region is 0.26 um square.
+- Planted layout and port faults are Tcl patches in `tests/cases/faults/` (first line: a
+  deliberate test bug), applied by `checks/faults.tcl` to a copy of the source tree whose own flow
+  runs; the product reads no fault switch. Nothing is written under `$PDK_ROOT`: the bank's
+  standard-cell layouts are copied into build/ first.

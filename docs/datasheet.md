@@ -21,7 +21,7 @@ Cell figures at tt/27 C; N needed by the spec's criterion (yield99) at its worst
 |---|---|---|---|
 | balance skew, Monte Carlo mean (ps) | 0.227 | -0.283 | -0.895 |
 | balance skew spread Sigma, schematic (ps) | 2.353 | 2.692 | 4.652 |
-| Sigma, extracted cell (ps) | 2.875 | - | - |
+| Sigma, extracted cell (ps) | 2.872 | - | - |
 | noise skew sigma_n, schematic (fs) | 159 | 112 | 170 |
 | sigma_n, extracted cell (fs) | 223 | - | - |
 | MNR, schematic | 14.8 | 24.1 | 27.3 |
@@ -32,13 +32,13 @@ Cell figures at tt/27 C; N needed by the spec's criterion (yield99) at its worst
 | N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 200 | > 200 / > 200 |
 | N needed (yield99), worst CI corner | > 200 (ss/-40) | > 200 (tt/27) | > 200 (tt/27) |
 | energy per evaluation, one cell, schematic (fJ) | 50.5 | 49.6 | 72.3 |
-| energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 105.4 |
+| energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 105.3 |
 | bank supply current at N = 64, schematic (uA) | 325 | 322 | 409 |
 | energy per output bit at N = 64, schematic (pJ) | 5.86 | 5.8 | 7.36 |
 | cell area (um^2) | 38.79 | 38.09 | 47.24 |
 | bank leakage at N = 64, enable low, clock stopped (nA) | 46.32 | 64.48 | 66.28 |
 | first valid bit after enable (cycles) | 1 | 1 | 1 |
-| extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 2303 |
+| extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 2310 |
 
 StrongARM time figures are its input offset and noise converted with dv t_edge / VDD (docs/hand_analysis.md).
 
@@ -73,11 +73,11 @@ entropy         sch   ss/-40   >= 0.99 bit      0.99 bit at every corner 0.8434 
 skew_mean       sch   ss/-40   |x|<= 0.57 Sigma (added row)              0.0889 Sigma   0.4811 Sigma   PASS   mean 0.234 ps, Sigma 2.632 ps, 40 samples
 skew_extracted  ext   ss/-40   |x|<= 0.81 Sigma (added row)              0.08163 Sigma  0.7284 Sigma   PASS   extracted cell balance 0.215 ps (schematic 0.000 ps)
 skew_extracted  array ss/-40   |x|<= 0.81 Sigma (added row)              0.03414 Sigma  0.7759 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.090 ps
-bank_current    ext   tt/27    <= 200 uA        200 uA                   575.7 uA       -375.7 uA      FAIL   N = 64, the bank laid out and extracted (R+C)
-entropy         ext   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9919 bit     0.001866 bit   PASS   N = 64, the extracted cell; 1st-percentile bank 0.8109, 89.9 % of banks >= limit
+bank_current    ext   tt/27    <= 200 uA        200 uA                   575.5 uA       -375.5 uA      FAIL   N = 64, the bank laid out and extracted (R+C)
+entropy         ext   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9919 bit     0.0019 bit     PASS   N = 64, the extracted cell; 1st-percentile bank 0.8119, 90.0 % of banks >= limit
 bank_size       sch   ss/-40   <= 64 cells      64 cells                 > nmax         -              FAIL   required by bank.criterion yield99; spec N = 64
 leakage         sch   tt/27    <= 50 nA         50 nA at tt/27 C         46.32 nA       3.683 nA       PASS   clock stopped; 1.19 uA with the clock running
-leakage         ext   tt/27    <= 50 nA         50 nA at tt/27 C         47.25 nA       2.753 nA       PASS   clock stopped; 2.12 uA with the clock running
+leakage         ext   tt/27    <= 50 nA         50 nA at tt/27 C         47.25 nA       2.754 nA       PASS   clock stopped; 2.12 uA with the clock running
 startup         sch   tt/27    <= 4 cycles      4 clock cycles           1 cycles       3 cycles       PASS   worst corner
 startup         ext   tt/27    <= 4 cycles      4 clock cycles           1 cycles       3 cycles       PASS   worst corner
 cell_area       lay            <= 40 um^2       40 um^2                  38.79 um^2     1.21 um^2      PASS   KLayout box of the GDS of nor
@@ -88,14 +88,14 @@ spec check: 8 row(s) FAIL
 
 | figure | schematic | extracted |
 |---|---|---|
-| cell Sigma (ps) | 2.353 | 2.875 |
+| cell Sigma (ps) | 2.353 | 2.872 |
 | cell sigma_n (fs) | 159 | 223 |
 | cell MNR | 14.8 | 12.9 |
-| bank: bank supply current (uA) | 325.5 | 575.7 |
+| bank: bank supply current (uA) | 325.5 | 575.5 |
 | bank: energy per output bit (pJ) | 5.86 | 10.36 |
 | bank: leakage, enable low (nA) | 46.32 | 47.25 |
 | bank: first valid bit (cycles) | 1 | 1 |
-| bank: worst cell resolution after release (ps) | 481 | 862 |
+| bank: worst cell resolution after release (ps) | 481 | 902 |
 
 Cells inside the extracted bank (mismatch off): each is its extracted cell with the loads its Q and QN carry in the
 extracted bank; Sigma is the schematic Monte Carlo spread at that corner.
@@ -119,7 +119,7 @@ bank at two sizes. N at the limit: the largest N with a + b N at or under the li
 | ss/125 | 200.0 / 56.2 | 72.2 / 20.3 | 55.8 / 15.7 | 328.0 | N = 8: 52.7 uA | 13.4 | 4.92 | 37 | 114 |
 | ss/-40 | 145.9 / 41.0 | 68.8 / 19.3 | 69.5 / 19.5 | 284.1 | N = 8: 43.4 uA | 9.0 | 4.30 | 44 | > 200 |
 
-Laid out and extracted, the bank at N = 64 takes 575.7 uA at tt/27 C, 1.77 times its schematic figure: the wiring
+Laid out and extracted, the bank at N = 64 takes 575.5 uA at tt/27 C, 1.77 times its schematic figure: the wiring
 and the cells' own parasitics, which the schematic leaves out, lower the N at the limit further.
 
 At tt/27, ss/125, ss/-40 no bank size meets both the current row and the entropy row: the N the entropy needs
@@ -138,9 +138,10 @@ the bank of its best variant still draws.
 ## The bank laid out
 
 rastab_bank_nor_64: 477.0 x 14.3 um (6960 um^2), 64 cells at a 6.90 um pitch (every other one mirrored), 9 met3 tracks;
-Magic full DRC 0, KLayout sky130A_mr.drc (feol, beol, offgrid) 0, netgen LVS: Circuits match uniquely, no property or pin errors (entropy cells compared device by device).
-Built by `make bank` (bank/bank_plan.tcl places and routes, bank/bank_layout.tcl draws in Magic); the standard cells are the kit's,
-read in place from $PDK_ROOT.
+Magic full DRC 0 on the drawing and 0 on the GDS read back, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 on the GDS,
+netgen LVS on the netlist of the GDS read back: Circuits match uniquely, no property or pin errors, port order as the schematic's (every cell compared device by device).
+Built by `make bank` (bank/bank_plan.tcl places and routes, bank/bank_layout.tcl draws in Magic, layout/readback.tcl and
+layout/pex.tcl sign off and extract the GDS); the standard cells are the kit's layouts, copied into build/ before Magic reads them.
 
 ![the bank](img/layout_bank.png)
 

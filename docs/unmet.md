@@ -14,7 +14,7 @@ specification is built and met and every deliverable of the manifest (spec/rasta
 | entropy | sch | ss/125 | >= 0.99 bit | 0.987 bit | not met | N = 64; 1st-percentile bank 0.7229, 85.6 % of banks >= limit |
 | bank_current | sch | ss/-40 | <= 200 uA | 284.1 uA | not met | N = 64 |
 | entropy | sch | ss/-40 | >= 0.99 bit | 0.8434 bit | not met | N = 64; 1st-percentile bank 0.0629, 47.1 % of banks >= limit |
-| bank_current | ext | tt/27 | <= 200 uA | 575.7 uA | not met | N = 64, the bank laid out and extracted (R+C) |
+| bank_current | ext | tt/27 | <= 200 uA | 575.5 uA | not met | N = 64, the bank laid out and extracted (R+C) |
 | bank_size | sch | ss/-40 | <= 64 cells | > nmax | not met | required by bank.criterion yield99; spec N = 64 |
 
 ## Row views not measured
