@@ -13,12 +13,14 @@
 #   make entropy      entropy model on the CI results -> build/entropy/ci
 #   make layout       the three cell layouts drawn in Magic, then signed off on
 #                     their GDS read back: Magic and KLayout DRC, LVS, checks,
-#                     R+C extraction -> build/layout, build/results/layout
+#                     R+C extraction (layout/layout.tcl), then the extracted
+#                     cells' balance skew (layout/skew.tcl) -> build/layout,
+#                     build/results/layout
 #   make drc          the layouts' DRC verdicts (Magic drc(full) on the drawing
 #                     and on the GDS, KLayout sky130A_mr on the GDS)
 #   make lvs          the layouts' LVS verdicts (netgen, pins, sizes, port order)
 #   make pex          the R+C netlists and the extracted cells' balance skew at
-#                     the CI corners
+#                     their CI corners
 #   make bank         the bank laid out whole (bank/bank_build.tcl): DRC, LVS and R+C
 #                     extraction on its GDS read back, cells in the array; then the
 #                     bank benches (current, leakage, start-up, energy) on the
@@ -65,11 +67,13 @@ nominal: spec
 
 layout: spec
 	$(STAGE) layout $(TCLSH) layout/layout.tcl
+	$(STAGE) layout-skew $(TCLSH) layout/skew.tcl
 
 # the layouts drawn and signed off again (every earlier result removed), then
 # one gate's verdict per cell: a layout run that fails still gives its verdicts
 drc lvs pex: spec
 	-$(STAGE) layout $(TCLSH) layout/layout.tcl
+	-$(STAGE) layout-skew $(TCLSH) layout/skew.tcl
 	$(TCLSH) layout/signoff.tcl $@
 
 characterize: spec layout

@@ -17,8 +17,8 @@ set dir $::env(RASTAB_BANK_DIR)
 set fh [open [file join $dir plan.tcl]]; set plan [read $fh]; close $fh
 set name [dict get $plan name]
 cd $dir
-addpath [file join $dir hd]
-addpath [dict get $plan celldir]
+# only these two folders: the magicrc's own search path holds the kit's
+path search "[file join $dir hd] [dict get $plan celldir]"
 
 # start from nothing: no earlier drawing of the bank is read back
 file delete -force $name.mag result.tcl
@@ -37,7 +37,7 @@ lassign [L::drc_errors] ndrc why
 L::drc_report drc.txt $ndrc $why
 
 gds write $name.gds
-lef write $name.lef -hide
+lef write [file join $dir $name.lef] -hide
 
 set area [expr {([lindex $bb 2] - [lindex $bb 0]) * ([lindex $bb 3] - [lindex $bb 1]) * 0.005 * 0.005}]
 L::write_result result.tcl [dict create name $name area $area drc $ndrc bbox [lmap v $bb {expr {$v * 0.005}}]]

@@ -1,4 +1,4 @@
-# layout/layout.tcl -- build, sign off and extract the three cell layouts.
+# layout/layout.tcl -- build and sign off the three cell layouts.
 #
 #   tclsh layout/layout.tcl ?cell ...?
 #
@@ -14,18 +14,15 @@
 #              (layout/pex.tcl): a netlist with resistors and capacitors
 #   structure  guard ring, Q/QN mirror symmetry (on the GDS read back) and
 #              capacitance (layout/layout_check.tcl)
-#   skew       the extracted cell's mismatch-free balance skew at the CI corners
-#              (a signed-off layout's figure: only where drc, lvs and pex passed)
 # A tool that exits non-zero, a report without its closing line, a missing
 # input: the gate fails with its reason; nothing stops the other cells. One
 # line per cell, then exit status 1 when a gate failed. Results:
-# build/results/layout/<cell>.tcl (layout/signoff.tcl prints the verdicts); the
-# extracted netlists are listed in build/layout/spec_extracted.tcl, a copy of
-# the spec whose cells are the extracted ones (for re-running any bench on them).
+# build/results/layout/<cell>.tcl; layout/skew.tcl adds the extracted cells'
+# balance skew to them, layout/signoff.tcl prints the verdicts.
 
 namespace eval lay {
     variable here [file dirname [file normalize [info script]]]
-    variable gates {draw drc lvs pex structure skew}
+    variable gates {draw drc lvs pex structure}
 }
 source [file join $lay::here .. bench balance_skew.tcl]
 source [file join $lay::here .. checks lvs.tcl]
@@ -184,9 +181,15 @@ proc lay::gds_bbox {gds top} {
     list $x0 $y0 $x1 $y1
 }
 
+# A PNG of a GDS (layout/render.py), by $PYTHON_EXE's klayout module where
+# there is one, else by KLayout itself.
 proc lay::render {gds png {width 700} {box ""}} {
-    set win [expr {$box eq "" ? {} : [list -rd box=[join $box ,]]}]
-    catch {exec klayout -zz -nc -rx -r [file join $spec::root layout render.py] -rd gds=$gds -rd out=$png -rd width=$width {*}$win 2>@1}
+    set py [file join $spec::root layout render.py]
+    file delete -force $png
+    if {!([info exists ::env(PYTHON_EXE)] && ![catch {exec $::env(PYTHON_EXE) $py $gds $png $width {*}[expr {$box eq "" ? {} : [join $box ,]}] 2>@1}])} {
+        set win [expr {$box eq "" ? {} : [list -rd box=[join $box ,]]}]
+        catch {exec klayout -zz -nc -rx -r $py -rd gds=$gds -rd out=$png -rd width=$width {*}$win 2>@1}
+    }
     file exists $png
 }
 
@@ -279,42 +282,9 @@ proc lay::signoff {S cell dir} {
     return $out
 }
 
-# A copy of the spec whose cells are the extracted netlists.
-proc lay::extracted_spec {S cells} {
-    set d [dict remove $S _file]
-    foreach c $cells {
-        set sub [dict get $S cells $c subckt]
-        dict set d cells $c file [file join [ng::build_dir layout $c] $sub.pex.spice]
-        dict set d cells $c subckt ${sub}_flat
-    }
-    set f [file join [ng::build_dir layout] spec_extracted.tcl]
-    set fh [open $f w]; puts $fh $d; close $fh
-    spec::load $f
-}
-
-# Mismatch-free balance point of each extracted cell at the CI corners:
-# dict cell -> {ct {ok why time}}.
-proc lay::extracted_skew {SX cells} {
-    set decks {}; set keys {}
-    foreach c $cells {
-        foreach ct [spec::corner_list $SX ci] {
-            lassign $ct corner temp
-            lappend decks [bal::search_deck $SX $c [ng::build_dir layout extracted_skew] ${c}_${corner}_$temp corner $corner temp $temp]
-            lappend keys [list $c $ct]
-        }
-    }
-    set out [dict create]
-    if {![llength $decks]} { return $out }
-    foreach k $keys r [ng::run_many $decks {lo hi lo_out hi_out unres undec} 0 "extracted balance"] {
-        lassign $k c ct
-        dict set out $c $ct [lindex [bal::balance_points $SX $c $r] 0]
-    }
-    return $out
-}
-
-# One line of a cell's verdicts.
-proc lay::summary {c res} {
-    variable gates
+# One line of a cell's verdicts on the given gates, then a line per failed
+# gate with its reason.
+proc lay::summary {c res gates} {
     set parts [list [format "%-5s" $c]]
     if {[dict exists $res area]} { lappend parts [format "area %.2f um^2" [dict get $res area]] }
     foreach g $gates {
@@ -354,32 +324,6 @@ if {[info exists argv0] && [file tail $argv0] eq "layout.tcl"} {
         if {[dict get $res gates draw] eq {1 ""}} { lay::render [file join $dir $sub.gds] [file join $imgdir layout_$c.png] }
         dict set all $c $res
     }
-    # the extracted balance skew of the cells whose DRC, LVS and R+C extraction passed
-    set good {}
-    foreach c $cells {
-        set g [dict get $all $c gates]
-        set failed [lmap k {drc lvs pex} { if {[lindex [dict get $g $k] 0]} continue; set k }]
-        if {![llength $failed]} {
-            lappend good $c
-        } else {
-            dict set all $c gates skew [list 0 "not simulated: [join $failed {, }] failed"]
-        }
-    }
-    if {[llength $good]} {
-        set SX [lay::extracted_spec $S $good]
-        set xs [lay::extracted_skew $SX $good]
-        foreach c $good {
-            set bad {}
-            dict for {ct p} [dict get $xs $c] {
-                if {[dict get $p ok]} {
-                    dict set all $c extracted_skew $ct [dict get $p time]
-                } else {
-                    lappend bad "[join $ct /]: [dict get $p why]"
-                }
-            }
-            dict set all $c gates skew [list [expr {![llength $bad]}] [join $bad {; }]]
-        }
-    }
     set fail 0
     foreach c $cells {
         set res [dict get $all $c]
@@ -388,7 +332,7 @@ if {[info exists argv0] && [file tail $argv0] eq "layout.tcl"} {
         set fh [open $f.tmp w]; puts $fh $res; close $fh
         file rename -force $f.tmp $f
         foreach g $lay::gates { if {![lindex [dict get $res gates $g] 0]} { incr fail; break } }
-        puts [lay::summary $c $res]
+        puts [lay::summary $c $res $lay::gates]
     }
     if {$fail} {
         puts "layout: $fail cell layout(s) failed a gate"

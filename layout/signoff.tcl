@@ -9,7 +9,7 @@
 #   lvs  netgen on the GDS's netlist: a unique match with no property error and
 #        no pin failure, and the schematic's port order
 #   pex  the R+C netlist of the GDS (resistors and capacitors) and the extracted
-#        cell's balance skew at the CI corners
+#        cell's balance skew at its CI corners (layout/skew.tcl)
 #
 # One line per cell, "<cell> <gate> PASS|FAIL <reason>"; a cell without
 # results, or whose results lack the gate, fails. Exit status 1 when any fails.
@@ -37,7 +37,7 @@ proc signoff_line {S c f step} {
         lvs { set line "[dict get $r lvs_message] (netlist of the GDS read back; port order as the schematic's)" }
         pex {
             set parts {}
-            foreach ct [spec::corner_list $S ci] {
+            foreach ct [spec::cell_corners $S $c ci] {
                 if {![dict exists $r extracted_skew $ct]} { return [list 0 "no extracted balance skew at [join $ct /]"] }
                 lappend parts [format "%s %.1f fs" [join $ct /] [expr {[dict get $r extracted_skew $ct] * 1e15}]]
             }

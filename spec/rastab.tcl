@@ -258,7 +258,7 @@ manifest {
   fault.ties          {what "planted: Q tied to VGND, the inputs tied together, a contact removed" evidence {{test fault_tie_q_vgnd_*} {test fault_tie_inputs_*} {test fault_open_via_*}}}
   fault.structure     {what "planted: a guard-ring gap, a stub on one output" evidence {{test fault_ring_gap_nor} {test fault_q_stub_nor}}}
   gate.inputs         {what "every sign-off gate fails on a missing, cut or garbled input" evidence {{test gate_*_fails} {test gate_*_fail}}}
-  kit.untouched       {what "nothing written under the kit by the bank flow" evidence {{test kit_unchanged_by_the_bank_flow} {test kit_check_catches_a_written_file}}}
+  kit.untouched       {what "nothing written under the kit by the bank flow" evidence {{test kit_unchanged_by_the_bank_flow} {test kit_check_catches_a_written_file} {test bank_std_cells_read_from_the_copy}}}
   later.aging         {what "aging: per-device threshold shifts, power-up Markov model (-60..60 mV, 1 mV steps)" evidence {}}
   later.sram6t        {what "6T power-up cell with its write-and-read pattern test (at most 16x16)" evidence {}}
   later.tero          {what "TERO pair"                                 evidence {}}

@@ -147,6 +147,15 @@ test kit_unchanged_by_the_bank_flow {
     puts "  [llength $ch] file(s) under $::env(PDK_ROOT) changed since the bank flow started ([clock format [file mtime $stamp] -format %T])"
     if {[llength $ch]} { return "the kit changed: [lrange $ch 0 4]" }
 }
+test bank_std_cells_read_from_the_copy {
+    # Magic's log of the bank's drawing: every standard cell read from the copy in build/
+    set log [slurp [file join [ng::build_dir bank_layout] magic.log]]
+    set reads [regexp -all -inline -line {^Cell (sky130_fd_sc_hd__\S+) read from path (\S+)$} $log]
+    if {![llength $reads]} { return "no standard cell read in [file join [ng::build_dir bank_layout] magic.log]" }
+    set hd [file join [ng::build_dir bank_layout] hd]
+    foreach {- c p} $reads { if {[file normalize $p] ne $hd} { return "$c read from $p, not from the copy $hd" } }
+    puts "  [expr {[llength $reads] / 3}] standard cells read from $hd"
+}
 test kit_check_catches_a_written_file {
     # planted: a copy of a standard cell's folder as a kit, one file written into it
     set kit [file join [ng::build_dir tests kit] sky130A libs.ref sky130_fd_sc_hd mag]

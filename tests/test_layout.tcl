@@ -55,14 +55,14 @@ foreach c $cells {
         set ak [expr {($kx1 - $kx0) * ($ky1 - $ky0)}]
         if {abs($ak - [dict get $r area]) > 1e-6} { return "the area [dict get $r area] is not KLayout's box ($ak um^2)" }
     }
-    # the extracted cell re-simulated at the CI corners
+    # the extracted cell re-simulated at its CI corners (layout/skew.tcl)
     test layout_${c}_extracted {
         if {$r eq ""} { return "no layout results" }
         foreach g {pex skew} { if {![lindex [dict get $r gates $g] 0]} { return "$g: [lindex [dict get $r gates $g] 1]" } }
         set xs [dict get $r extracted_skew]
         puts "  $c R+C netlist of the GDS: [dict get $r pex_message]; extracted balance:\
             [join [lmap {ct v} $xs {format "%s %.1f fs" [join $ct /] [expr {$v * 1e15}]}] {, }]"
-        foreach ct [spec::corner_list $S ci] {
+        foreach ct [spec::cell_corners $S $c ci] {
             if {![dict exists $xs $ct] || ![string is double -strict [dict get $xs $ct]]} { return "no extracted balance at [join $ct /]" }
         }
     }
@@ -76,10 +76,11 @@ foreach c $cells {
 }
 
 # --- the fixed list of planted faults, on every cell ------------------------
-# Each runs the copy's layout/layout.tcl on the cell, then its
-# layout/signoff.tcl drc, lvs and pex. The copy's build starts with this run's
-# good results of the cell in it: the flow must remove them first. What each
-# fault must do: faults::expect (checks/faults.tcl).
+# Each runs the copy's layout/layout.tcl on the cell (its verdict per gate),
+# then its layout/signoff.tcl drc and lvs (the same verdicts as sign-off lines);
+# the Q-side load also runs its layout/skew.tcl. The copy's build starts with
+# this run's good results of the cell in it: the flow must remove them first.
+# What each fault must do: faults::expect (checks/faults.tcl).
 set top [dict get $S bank topology]
 set runs {}
 foreach fault {short open cut_spacing_under cut_spacing_at w_past w_inside l_past tie_q_vgnd tie_inputs open_via} {
@@ -99,31 +100,36 @@ foreach run $runs {
     file mkdir [file join $root build results layout]
     file copy -force [file join $rdir $c.tcl] [file join $root build results layout $c.tcl]
     set e [faults::env $root]
-    lappend cmds "$e tclsh layout/layout.tcl $c > ../layout.out 2>&1; echo \$? > ../layout.status;\
-        for g in drc lvs pex; do $e tclsh layout/signoff.tcl \$g $c >> ../signoff.out 2>&1; done"
+    set skew [expr {$fault eq "load_q" ? "$e tclsh layout/skew.tcl $c > ../skew.out 2>&1;" : ""}]
+    lappend cmds "$e tclsh layout/layout.tcl $c > ../layout.out 2>&1; echo \$? > ../layout.status; $skew\
+        for g in drc lvs; do $e tclsh layout/signoff.tcl \$g $c >> ../signoff.out 2>&1; done"
     lappend logs [file join $root run.log]
     lappend roots $root
 }
 ng::run_jobs $cmds $logs 0 "planted layout faults"
 
-# The verdicts of one fault run: dict gate -> {PASS|FAIL reason}, or an error
-# naming what is missing (a run that stopped without a verdict).
+# The verdicts of one fault run: dict gate -> {PASS|FAIL reason}, from
+# layout.tcl's line for the cell and the reason lines under it; the sign-off
+# lines of drc and lvs must say the same. An error names what is missing (a
+# run that stopped without a verdict).
 proc verdicts {root c} {
     set st [string trim [slurp [file join $root layout.status]]]
     set out [slurp [file join $root layout.out]]
     if {$st ni {0 1}} { error "layout.tcl ended with status '$st' (a verdict is 0 or 1): [string range $out end-300 end]" }
     if {[regexp -line {while executing|invoked from within|^rastab: } $out]} { error "layout.tcl stopped with an error: [string range $out end-300 end]" }
-    if {![regexp -line "^$c +area .*draw (ok|FAIL)" $out]} { error "layout.tcl printed no verdict line for $c" }
+    if {![regexp -line "^$c +area (.*)$" $out -> line]} { error "layout.tcl printed no verdict line for $c" }
     set v [dict create]
-    foreach {- g k why} [regexp -all -inline -line "^$c +(drc|lvs|pex) +(PASS|FAIL) +(.*)$" [slurp [file join $root signoff.out]]] {
-        dict set v $g [list $k $why]
+    foreach g {draw drc lvs pex structure} {
+        if {![regexp " $g (ok|FAIL)" $line -> k]} { error "layout.tcl printed no $g verdict for $c" }
+        set why ""
+        regexp -line "^      $g: (.*)\$" $out -> why
+        dict set v $g [list [expr {$k eq "ok" ? "PASS" : "FAIL"}] $why]
     }
-    foreach g {drc lvs pex} { if {![dict exists $v $g]} { error "layout/signoff.tcl printed no $g verdict for $c" } }
-    # the structure gate from layout.tcl's own lines
-    if {![regexp -line "^$c +area .* structure (ok|FAIL)" $out -> k]} { error "layout.tcl printed no structure verdict for $c" }
-    set why ""
-    regexp -line {^      structure: (.*)$} $out -> why
-    dict set v structure [list [expr {$k eq "ok" ? "PASS" : "FAIL"}] $why]
+    set so [slurp [file join $root signoff.out]]
+    foreach g {drc lvs} {
+        if {![regexp -line "^$c +$g +(PASS|FAIL) " $so -> k]} { error "layout/signoff.tcl printed no $g verdict for $c" }
+        if {$k ne [lindex [dict get $v $g] 0]} { error "layout/signoff.tcl says $g $k, layout.tcl [lindex [dict get $v $g] 0]" }
+    }
     return $v
 }
 
@@ -141,6 +147,7 @@ foreach run $runs root $roots {
             set lim [dict get $S limits skew_extracted limit]
             set sig [dict get $ch Sigma]
             set x [slurp [file join $root build results layout $c.tcl]]
+            if {![dict exists $x gates skew]} { return "the copy's layout/skew.tcl gave no skew verdict: [slurp [file join $root skew.out]]" }
             if {[dict exists $x extracted_skew {tt 27}]} {
                 set ratio [expr {abs([dict get $x extracted_skew {tt 27}]) / $sig}]
                 set what [format "extracted balance %.3f ps" [expr {[dict get $x extracted_skew {tt 27}] * 1e12}]]

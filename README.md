@@ -28,11 +28,12 @@ CI short forms: the NOR latch at tt/27, ss/125 and ss/-40 C and the rival cells 
 Carlo samples each, and the extracted NOR cell at tt/27 C. The planted-fault and gate report is
 written to `build/tests/fault_report.md`; the unmet list ends the output.
 
-The sign-off steps one at a time: `make layout` draws the three cells and signs each off on its
-GDS read back into a fresh Magic (every earlier result removed first); `make drc`, `make lvs`,
-`make pex` run it and print one gate's verdict per cell, `<cell> <gate> PASS|FAIL <reason>` (a
-tool that exits non-zero, a report without its closing line or a missing input is a FAIL);
-`make unmet` rewrites `docs/unmet.md` from the last `make test`. Rules of work: `DEVELOPERS.md`.
+The sign-off steps one at a time: `make layout` draws the three cells, signs each off on its
+GDS read back into a fresh Magic (every earlier result removed first) and re-simulates the
+extracted cells that passed; `make drc`, `make lvs`, `make pex` run it and print one gate's
+verdict per cell, `<cell> <gate> PASS|FAIL <reason>` (a tool that exits non-zero, a report
+without its closing line or a missing input is a FAIL); `make unmet` rewrites `docs/unmet.md`
+from the last `make test`. Rules of work: `DEVELOPERS.md`.
 
 ## Status
 
@@ -71,7 +72,7 @@ study (`docs/sensitivity.md`).
 | `hand/` | hand analysis in Tcl (device figures from ngspice operating points) -> `docs/hand_analysis.md` |
 | `bench/` | ngspice benches: deck writing and parallel runs (`ngspice.tcl`), balance-skew search, noise, linear response (`sensitivity.tcl`), Monte Carlo, nominal run, bank bench, sizing study, datasheet |
 | `model/` | the entropy model helper (Python: closed form, recomputes, bank yield, fit, plots) |
-| `layout/` | the layout flow (`layout.tcl`): Magic drawing helpers (`lib.tcl`), `build_cell.tcl` (draws a cell with its `cells/<cell>/layout.tcl`, Magic DRC of the drawing, GDS, LEF), `readback.tcl` (the GDS read back into a fresh Magic: DRC, the LVS netlist, net geometry), `pex.tcl` (R+C extraction of the GDS), KLayout DRC, netgen LVS with the port order, each gate's verdict (`signoff.tcl`) |
+| `layout/` | the layout flow (`layout.tcl`): Magic drawing helpers (`lib.tcl`), `build_cell.tcl` (draws a cell with its `cells/<cell>/layout.tcl`, Magic DRC of the drawing, GDS, LEF), `readback.tcl` (the GDS read back into a fresh Magic: DRC, the LVS netlist, net geometry), `pex.tcl` (R+C extraction of the GDS), KLayout DRC, netgen LVS with the port order; `skew.tcl` (the extracted cells' balance skew); each gate's verdict (`signoff.tcl`) |
 | `bank/` | the bank: netlist generator (`bank.tcl`), floorplan and router (`bank_plan.tcl`), Magic drawing (`bank_draw.tcl`, `bank_layout.tcl`), build and sign-off on its GDS (`bank_build.tcl`) |
 | `checks/` | spec check, unmet list, consistency of the benches' conditions with the spec, LVS (netgen and port order), layout structure checks, and the planted faults' application (`faults.tcl`: always on copies in `build/faults`) |
 | `views/` | hand-over views: LEF of each cell and of the bank, behavioural Verilog of the bank |
