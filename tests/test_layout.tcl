@@ -253,7 +253,7 @@ test gate_klayout_report_cut_log_short_or_tool_failed_fails {
     foreach {what args} [list "report cut in half" [list [cut $rep [file join $gdir k_cut.lyrdb]] $log ""] \
                              "report missing" [list [file join $gdir k_none.lyrdb] $log ""] \
                              "BEOL section missing from the log" [list $rep [put [file join $gdir k.log] [string map {"BEOL section" ""} $l]] ""] \
-                             "KLayout exited 1" [list $rep $log "exited with status 1"]] {
+                             "run ending with status 1" [list $rep $log "exited with status 1"]] {
         lassign [lay::klayout_verdict {*}$args] ok n - - why
         puts "  KLayout $what: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
         if {$ok} { return "KLayout DRC with its $what passed" }
@@ -268,7 +268,7 @@ test gate_lvs_report_cut_tool_failed_or_netlist_missing_fails {
     set t [slurp $rep]
     set cutf [put [file join $gdir lvs_cut.report] [string range $t 0 [expr {[string first "Final result" $t] - 1}]]]
     foreach {what args} [list "report cut before its final result" [list $cutf ""] "report missing" [list [file join $gdir none.report] ""] \
-                             "netgen exited 1" [list $rep "exited with status 1"]] {
+                             "run ending with status 1" [list $rep "exited with status 1"]] {
         lassign [lvs::verdict {*}$args] ok why
         puts "  netgen $what: [expr {$ok ? "PASS" : "FAIL"}] ($why)"
         if {$ok} { return "LVS with its $what passed" }

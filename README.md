@@ -20,13 +20,18 @@ Python venv in `build/venv` with numpy, scipy and matplotlib. The process kit mu
 `$PDK_ROOT` (default `/opt/pdk`, with `sky130A`); Magic, netgen, KLayout and Icarus Verilog
 must be on PATH. CI (`.ci/run`) runs `make test`; every stage prints its time.
 
-Measured on a clean clone (6ff3f62) with CI=true and an empty HOME, pinned to 2 cores by
-`taskset -c 0,1` (2026-12-17): 2354 s in all (39 min: set-up 21 s, layouts 52 s, characterization
-678 s, bank laid out and its benches 675 s, tests 900 s, of which the transistor-level XOR check and
-the characterization tests ran about 750 s each beside the other files), 188 passed, 0 failed. The
-CI short forms: the NOR latch at tt/27, ss/125 and ss/-40 C and the rival cells at tt/27 C, 40 Monte
-Carlo samples each, and the extracted NOR cell at tt/27 C. The planted-fault and gate report is
-written to `build/tests/fault_report.md`; the unmet list ends the output.
+Measured on a clean clone (fbc8457) with CI=true and an empty HOME, pinned to 2 cores by
+`taskset -c 2,3` (2026-12-17): 4296 s in all (72 min: set-up 24 s, layouts 49 s, characterization
+881 s, bank laid out and its benches 932 s, tests 2386 s, of which the entropy tests with the
+transistor-level XOR check ran 1939 s and the characterization tests 1423 s beside the other files,
+the cells' planted layout faults 447 s and the bank's 280 s), 235 passed, 0 failed. The last landed
+commit (ffb9103), run at the same time on the other two cores (`taskset -c 0,1`; its bank flow made
+to read the standard cells from a copy, so that the kit stayed unwritten), took 3976 s (66 min).
+Both are over the 60 minutes that DEVELOPERS.md sets, on a machine that runs the unchanged
+characterization 1.3 times slower (881 s) than the one of the earlier measurement (678 s, 2354 s
+in all). The CI short forms: the NOR latch at tt/27, ss/125 and ss/-40 C and the rival cells at
+tt/27 C, 40 Monte Carlo samples each, and the extracted NOR cell at tt/27 C. The planted-fault and
+gate report is written to `build/tests/fault_report.md`; the unmet list ends the output.
 
 The sign-off steps one at a time: `make layout` draws the three cells, signs each off on its
 GDS read back into a fresh Magic (every earlier result removed first) and re-simulates the
