@@ -200,8 +200,7 @@ if {[info exists argv0] && [file tail $argv0] eq "bank_build.tcl"} {
     puts [bbuild::verdicts $res]
     if {$failed || [dict get $o stop] eq "signoff"} {
         dict set res complete 1
-        set fh [open $f.tmp w]; puts $fh $res; close $fh
-        file rename -force $f.tmp $f
+        L::write_result $f $res
         bbuild::say "done in [expr {[clock seconds] - $t0}] s: [expr {$failed ? "FAILED" : "DRC and LVS clean"}] ($f)"
         exit [expr {$failed ? 1 : 0}]
     }
@@ -221,8 +220,7 @@ if {[info exists argv0] && [file tail $argv0] eq "bank_build.tcl"} {
     dict set res array_loads $loads
     dict set res array_skew [bbuild::array_skew $SX $top $loads $corners [ng::build_dir bank_layout array]]
     dict set res complete 1
-    set fh [open $f.tmp w]; puts $fh $res; close $fh
-    file rename -force $f.tmp $f
+    L::write_result $f $res
     # the bank benches: the schematic banks of the form and the extracted bank,
     # in one pool of parallel runs
     bbuild::say "bank benches: the schematic banks and the extracted bank (some minutes each)"

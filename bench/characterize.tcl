@@ -11,8 +11,7 @@
 #                                             form), or both views in one pool of runs
 #   tclsh bench/characterize.tcl -one {cell corner temp} ?-form ci? ?-lib combined?
 #                                             one cell at one corner (what the
-#                                             two forms run, one process each);
-#                                             -samples n: n Monte Carlo samples
+#                                             two forms run, one process each)
 #
 # Results: build/results/<form>/<cell>_<corner>_<temp>.tcl (a Tcl dict), written
 # whole at the end of a run (a failed run leaves nothing half-written), and the
@@ -92,11 +91,8 @@ proc char::mc_ran {decks knobs corner} {
 # Where the linear-response analysis (bench/sensitivity.tcl) runs beside the
 # measurement, as its cross-check: the bank topology at tt/27 C in the CI form;
 # every cell at tt/27 C and the bank topology at every corner in the full form.
-# (-predict 0 leaves it out: the planted-fault runs need only the measurement.)
-namespace eval char { variable predict 1 }
 proc char::with_sensitivity {S cell corner temp form lib view} {
-    variable predict
-    if {!$predict || $lib ne "combined" || $view ne "schematic"} { return 0 }
+    if {$lib ne "combined" || $view ne "schematic"} { return 0 }
     set top [expr {$cell eq [dict get $S bank topology]}]
     set tt [expr {$corner eq "tt" && $temp == 27}]
     switch $form {
@@ -106,12 +102,8 @@ proc char::with_sensitivity {S cell corner temp form lib view} {
     }
 }
 
-namespace eval char { variable samples 0 }
 proc char::one {S cell corner temp form {lib combined} {view schematic}} {
-    variable samples
     set f [form $form]
-    # -samples n: fewer Monte Carlo samples than the form's (planted-fault runs)
-    if {$samples > 0} { dict set f samples $samples }
     set tag [tag $form $lib $view]
     if {$lib ne [dict get $S models lib]} { dict set S models lib $lib }
     set t0 [clock seconds]
@@ -277,10 +269,8 @@ proc char::all {S form {views schematic}} {
 
 if {[info exists argv0] && [file tail $argv0] eq "characterize.tcl"} {
     set S [spec::load]
-    set o [ng::options [dict create form ci lib combined view schematic predict 1 samples 0 resume 0] $argv one]
+    set o [ng::options [dict create form ci lib combined view schematic resume 0] $argv one]
     set char::resume [dict get $o resume]
-    set char::predict [dict get $o predict]
-    set char::samples [dict get $o samples]
     if {[dict exists $o one]} {
         lassign [dict get $o one] c corner temp
         if {![dict exists $S cells $c]} { ng::die "no cell '$c' in the spec" }

@@ -18,7 +18,24 @@ namespace eval ds {}
 proc ds::res {args} { sc::read_dict [file join [ng::build_dir results {*}[lrange $args 0 end-1]] [lindex $args end]] }
 proc ds::f {fmt x} { expr {[string is double -strict $x] ? [format $fmt $x] : "-"} }
 proc ds::get {d args} { expr {$d ne "" && [dict exists $d {*}$args] ? [dict get $d {*}$args] : ""} }
-proc ds::nstr {n} { expr {$n eq "" ? "-" : ($n < 0 ? "> 200" : $n)} }
+# The largest N the entropy model searched (its --nmax), from the model's own
+# table (entropy.txt, key nmax); "" when the table gives none.
+variable ds::nmax ""
+proc ds::model_nmax {form ent} {
+    set n ""
+    dict for {k e} $ent {
+        if {![dict exists $e nmax]} continue
+        set m [dict get $e nmax]
+        if {$n ne "" && $m != $n} { error "entropy table ($form): nmax $n and $m" }
+        set n $m
+    }
+    return $n
+}
+# An N from the model: -1 (not reached within its nmax) as "> nmax".
+proc ds::nstr {n} {
+    variable nmax
+    expr {$n eq "" ? "-" : ($n < 0 ? "> [expr {$nmax eq "" ? "nmax" : $nmax}]" : $n)}
+}
 
 # The N a topology needs by the spec's criterion at one corner ("" unknown, -1 not reached).
 proc ds::n_needed {S e} {
@@ -38,6 +55,7 @@ proc ds::write {S form out} {
     set N [spec::value $S bank N]
     set crit [dict get $S bank criterion]
     set ent [sc::entropy_table $form]
+    variable nmax [model_nmax $form $ent]
     set corners [spec::corner_list $S [expr {$form eq "full" ? "all" : "ci"}]]
     set title [dict get $S cells $top title]
     lassign [sc::report $S $form] fails missing lines
@@ -60,7 +78,9 @@ proc ds::write {S form out} {
     }
     # ---- the three topologies
     lappend L "## The three topologies" "" \
-        "Cell figures at tt/27 C; N needed by the spec's criterion ($crit) at its worst CI corner; bank figures at N = $N." "" \
+        "Cell figures at tt/27 C; N needed by the spec's criterion ($crit) at its worst CI corner; bank figures at N = $N." \
+        "An N shown as \"[nstr -1]\" is not reached within the largest N the entropy model searched ([expr {$nmax eq "" ? "its --nmax" : "N = $nmax, model/entropy.py --nmax"}]);" \
+        "the model says nothing of how far beyond it the N lies." "" \
         "| figure | [join [lmap c $cells {dict get $S cells $c title}] { | }] |" "|---|[string repeat ---| [llength $cells]]"
     set rows [dict create]
     foreach c $cells {

@@ -166,6 +166,18 @@ proc ng::run {deck {need {}}} {
     return [check_run $deck $status $need]
 }
 
+# Run a tool with stdin from /dev/null and its output in log. Returns "" when
+# it exited 0, else how it ended (the sign-off gates fail on it).
+proc ng::run_tool {log args} {
+    if {![catch {exec {*}$args </dev/null >$log 2>@1} msg opts]} { return "" }
+    set ec [dict get $opts -errorcode]
+    switch [lindex $ec 0] {
+        CHILDSTATUS { return "exited with status [lindex $ec 2]" }
+        CHILDKILLED { return "was killed by [lindex $ec 2]" }
+        default { return "could not run ($msg)" }
+    }
+}
+
 # Run shell commands as parallel processes, jobs at a time; each one's output
 # goes to its log file. Returns the exit statuses in order. Prints one progress
 # line per finished command.

@@ -342,11 +342,6 @@ proc noise::static_profile {S cell corner temp trec {tag ""}} {
     dict create devs [lmap d [noisy_devices $S $cell] { dict get $d name }] taus [list 0 $trec] S [list $s $s]
 }
 
-# The density profile scaled by f (planted faults).
-proc noise::scaled {prof f} {
-    dict set prof S [lmap pt [dict get $prof S] { lmap x $pt { expr {$x * $f} } }]
-}
-
 # --- transient sources --------------------------------------------------------
 
 # A standard normal sample (Box-Muller on Tcl's seeded rand()).

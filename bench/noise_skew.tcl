@@ -33,8 +33,6 @@ namespace eval nskew {
     # copies per deck of a stage, and decks run at once
     variable chunk 60
     variable jobs 1
-    # planted faults only: every device density scaled by this factor
-    variable fault_scale 1.0
 }
 
 # Deck: one copy per entry of `knobs`, each released once at t0 from rest with
@@ -132,8 +130,6 @@ proc nskew::measure {S cell corner temp {tag ""} {seed 1}} {
     set mu [dict get $p0 knob]
     # the devices' densities along the release at that balance point
     set prof [noise::profile $S $cell $corner $temp $mu $lead $tjudge $tag]
-    variable fault_scale
-    if {$fault_scale != 1.0} { set prof [noise::scaled $prof $fault_scale] }
     set centre $mu
     set span [bal::to_knob $S $cell 1e-12]
     set st 0
@@ -193,8 +189,7 @@ if {[info exists argv0] && [file tail $argv0] eq "noise_skew.tcl"} {
 # The probit fit's independent check: P(Q=1) at knob values the fit did not
 # use (mu +- 0.65 sigma_n, between its grid points), `reps` fresh evaluations
 # each (their own noise seeds), against Phi((x - mu) / sigma_n) of the fit.
-# r: a characterization result (bench/characterize.tcl); shift (time) moves the
-# fit's mu before the prediction (planted faults). holdout_run evaluates;
+# r: a characterization result (bench/characterize.tcl). holdout_run evaluates;
 # holdout_judge returns the verdict and one dict per point {z knob n ones meas
 # pred se ok}: |meas - pred| within three standard errors (binomial, and the
 # fit's own uncertainty in mu and sigma_n).
@@ -208,8 +203,8 @@ proc nskew::holdout_run {S cell corner temp r {reps 120} {tag holdout}} {
     set ones [evaluate $S $cell $dir ${cell}_holdout $knobs $reps $prof 7 $corner $temp]
     dict create knobs $knobs ones $ones reps $reps
 }
-proc nskew::holdout_judge {S cell r run {shift 0.0}} {
-    set mu [expr {[bal::to_knob $S $cell [dict get $r noise_mu]] + [bal::to_knob $S $cell $shift]}]
+proc nskew::holdout_judge {S cell r run} {
+    set mu [bal::to_knob $S $cell [dict get $r noise_mu]]
     set sg [bal::to_knob $S $cell [dict get $r sigma_n]]
     set se_mu [expr {[bal::to_knob $S $cell [expr {[dict get $r noise_mu_hi] - [dict get $r noise_mu_lo]}]] / (2 * 1.96)}]
     set se_sg [expr {[bal::to_knob $S $cell [expr {[dict get $r sigma_n_hi] - [dict get $r sigma_n_lo]}]] / (2 * 1.96)}]

@@ -7,15 +7,21 @@
 #   (-report 1: only the document, from the runs already made)
 #
 # Every variant runs in its own build tree (build/study/<variant>/) from its own
-# copy of the spec with the variant's sizes, at tt/27 C and at ff/-40 C (the
-# coldest fast corner, where the thermal noise is least against the same
-# mismatch: the highest MNR the StrongARM shows). Per variant and corner:
-# Sigma, sigma_n and MNR by linear response, each device's share; per variant
-# the energy per evaluation from the nominal clocked run at tt/27 C. The N a
-# zero-mean Gaussian mismatch of that MNR needs for 0.99 bit in 99 % of banks
-# comes from the entropy model (model/entropy.py nreq). For the variant with
-# the least N x energy at its worst corner, the bank of that N is simulated
-# (bench/bank_bench.tcl) at tt/27 C.
+# copy of the spec with the variant's sizes, at tt/27 C and at the three -40 C
+# corners: the full run (make mc-full, docs/characterization.md) finds each
+# cell's highest MNR at one of them (the least thermal noise against the same
+# mismatch), and not at the same one for every cell: the NOR latch's at ss/-40
+# (15.6, against 13.8 at ff/-40), the NAND latch's at ff/-40, the StrongARM's at
+# tt/-40. Per variant and corner: Sigma, sigma_n and MNR by linear response,
+# each device's share; per variant the energy per evaluation from the nominal
+# clocked run at tt/27 C. A variant's worst corner is the study corner of its
+# highest MNR; the N a zero-mean Gaussian mismatch of that MNR needs for 0.99
+# bit in 99 % of banks comes from the entropy model (model/entropy.py nreq).
+# The document sets each spec-sized cell's worst study corner beside the corner
+# of its highest Monte Carlo MNR in the full run (build/results/full, when
+# make mc-full has run). For the variant with the least N x energy at its
+# worst corner, the bank of that N is simulated (bench/bank_bench.tcl) at
+# tt/27 C.
 
 source [file join [file dirname [info script]] ngspice.tcl]
 
@@ -33,7 +39,7 @@ namespace eval study {
         sa_long      sa   {wt 1.0  win 0.5 lin 0.5 wn 0.5 ln 1.0 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
         sa_big_input sa   {wt 0.84 win 1.0 lin 1.0 wn 1.0 ln 0.5 wp 0.42 lp 0.15 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
     }
-    variable corners {{tt 27} {ff -40}}
+    variable corners {{tt 27} {tt -40} {ss -40} {ff -40}}
 }
 
 proc study::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -64,7 +70,7 @@ proc study::nreq {mnr} {
 }
 
 # Per variant, from its runs: {name cell sizes energy_fJ per-corner worst-MNR
-# N}, "" where a run is missing; and the best variant {name N*energy N cell}
+# N worst-corner}, "" where a run is missing; and the best variant {name N*energy N cell}
 # (the least N x energy at its worst corner), "" if none has all its figures.
 proc study::rows {vs} {
     variable corners
@@ -75,20 +81,53 @@ proc study::rows {vs} {
         set nom [file join $root results nominal.tcl]
         set e [expr {[file readable $nom] ? [lindex [dict get [slurp $nom] $cell energy_fJ] 0] : ""}]
         set worst 0
+        set wct ""
         set per {}
         foreach ct $corners {
             lassign $ct corner temp
             set f [file join $root sensitivity ${cell}_${corner}_$temp result.tcl]
-            if {![file readable $f]} { lappend per [list $ct ""]; set worst ""; continue }
+            if {![file readable $f]} { lappend per [list $ct ""]; set worst ""; set wct ""; continue }
             set r [slurp $f]
             lappend per [list $ct $r]
-            if {$worst ne "" && [dict get $r mnr] > $worst} { set worst [dict get $r mnr] }
+            if {$worst ne "" && [dict get $r mnr] > $worst} { set worst [dict get $r mnr]; set wct $ct }
         }
         set n [expr {$worst eq "" ? "" : [dict get [nreq $worst] N_yield99]}]
-        lappend rows [list $name $cell $sizes $e $per $worst $n]
+        lappend rows [list $name $cell $sizes $e $per $worst $n $wct]
         if {$n ne "" && $n > 0 && $e ne "" && ($best eq "" || $n * $e < [lindex $best 1])} { set best [list $name [expr {$n * $e}] $n $cell] }
     }
     list $rows $best
+}
+
+# The study's worst corner of each spec-sized cell beside the corner of its
+# highest Monte Carlo MNR in the full run (build/results/full, make mc-full):
+# lines of the document.
+proc study::full_run_corners {S rows} {
+    set dir [file join [ng::build_dir results] full]
+    set L [list "" "## The study's corners against the full run" ""]
+    if {![llength [glob -nocomplain -directory $dir *.tcl]]} {
+        lappend L "No results of the full run under build/results/full (\`make mc-full\`): the worst corners above are not" \
+            "compared with the Monte Carlo's."
+        return $L
+    }
+    lappend L "Each spec-sized cell's worst study corner (linear response) beside the corner of its highest MNR in the full run" \
+        "(\`make mc-full\`: 500 Monte Carlo samples, nine corners; docs/characterization.md)." "" \
+        "| cell | worst study corner (MNR, linear response) | highest MNR of the full run (corner) | full run's MNR at the study's worst corner |" \
+        "|---|---|---|---|"
+    foreach row $rows {
+        lassign $row name cell sizes e per worst n wct
+        if {[llength $sizes] || $wct eq ""} continue
+        set best ""; set bct ""; set at "-"
+        foreach ct [spec::corner_list $S all] {
+            set f [file join $dir ${cell}_[join $ct _].tcl]
+            if {![file readable $f]} continue
+            set m [dict get [slurp $f] mnr]
+            if {$best eq "" || $m > $best} { set best $m; set bct $ct }
+            if {$ct eq $wct} { set at [format %.1f $m] }
+        }
+        if {$best eq ""} continue
+        lappend L [format "| %s | %s (%.2f) | %.1f (%s) | %s |" [dict get $S cells $cell title] [join $wct /] $worst $best [join $bct /] $at]
+    }
+    return $L
 }
 
 # The document.
@@ -99,19 +138,20 @@ proc study::report {S rows best} {
         "are predicted device by device (bench/sensitivity.tcl): every device's threshold sensitivity times its threshold" \
         "spread from the kit's local mismatch, and every device's impulse sensitivity against its noise density along the" \
         "release (the same densities that size the transient sources). The characterization holds its Monte Carlo and probit" \
-        "figures to this prediction (a test). N: the cells a zero-mean Gaussian mismatch of the worst corner's MNR needs for" \
-        "0.99 bit in 99 % of banks (model/entropy.py nreq). Energy: supply energy per evaluation of the lone cell in the" \
-        "nominal clocked run at tt/27 C (both outputs loaded with an xor2_1 input)." "" \
-        "| variant | cell | sizes (um) | MNR [join [lmap ct $corners { join $ct / }] { | MNR }] | N (99 % of banks) | energy per evaluation (fJ) | N x energy (pJ) |" \
-        "|[string repeat "---|" [expr {6 + [llength $corners]}]]"]
+        "figures to this prediction (a test). Worst corner: the study corner of the variant's highest MNR. N: the cells a" \
+        "zero-mean Gaussian mismatch of that MNR needs for 0.99 bit in 99 % of banks (model/entropy.py nreq). Energy: supply" \
+        "energy per evaluation of the lone cell in the nominal clocked run at tt/27 C (both outputs loaded with an xor2_1 input)." "" \
+        "| variant | cell | sizes (um) | MNR [join [lmap ct $corners { join $ct / }] { | MNR }] | worst corner | N (99 % of banks) | energy per evaluation (fJ) | N x energy (pJ) |" \
+        "|[string repeat "---|" [expr {7 + [llength $corners]}]]"]
     foreach row $rows {
-        lassign $row name cell sizes e per worst n
+        lassign $row name cell sizes e per worst n wct
         set m [lmap p $per { lassign $p ct r; expr {$r eq "" ? "-" : [format %.2f [dict get $r mnr]]} }]
         set sz [expr {[llength $sizes] ? [join $sizes " "] : "the spec's"}]
-        lappend L [format "| %s | %s | %s | %s | %s | %s | %s |" $name $cell $sz [join $m " | "] \
+        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $name $cell $sz [join $m " | "] [expr {$wct eq "" ? "-" : [join $wct /]}] \
             [expr {$n eq "" ? "-" : ($n < 0 ? "> 160" : $n)}] [expr {$e eq "" ? "-" : $e}] \
             [expr {$n eq "" || $n < 0 || $e eq "" ? "-" : [format %.2f [expr {$n * $e / 1000.0}]]}]]
     }
+    lappend L {*}[full_run_corners $S $rows]
     lappend L "" "## Where each cell's mismatch and noise come from (tt/27 C)" "" \
         "Per device: its threshold spread, its share of Sigma and of sigma_n (time units; the StrongARM in mV at its inputs)." ""
     foreach row $rows {

@@ -135,9 +135,8 @@ proc xorc::simulate {S cell cycles decks} {
 }
 
 # Evaluate the pooled cycles. Returns a list of dicts, one per bank: N, p
-# (measured per cell), meas, pred, se, ok, logic_errors. invert 1 reads the
-# trees' outputs inverted (a planted fault: an XNOR tree).
-proc xorc::evaluate {raw {invert 0}} {
+# (measured per cell), meas, pred, se, ok, logic_errors.
+proc xorc::evaluate {raw} {
     variable banks; variable u
     lassign $raw cells xors
     set R [llength $cells]
@@ -155,7 +154,7 @@ proc xorc::evaluate {raw {invert 0}} {
                 set par [expr {$par ^ $bit}]
                 incr j
             }
-            set xb [expr {[lindex $x $bi] ^ $invert}]
+            set xb [lindex $x $bi]
             incr xo $xb
             if {$xb != $par} { incr logic }
         }

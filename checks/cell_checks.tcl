@@ -23,7 +23,7 @@ namespace eval cellcheck {
 }
 
 proc cellcheck::workdir {S what} {
-    # a planted-fault spec runs in its own directory
+    # a spec file of its own (RASTAB_SPEC) runs in its own directory
     set tag [file rootname [file tail [dict get $S _file]]]
     ng::build_dir checks $tag $what
 }
@@ -68,7 +68,7 @@ proc cellcheck::nominal_balance {S cells} {
     return $out
 }
 
-proc cellcheck::cross_check {S cells {opts {}} {shift 0}} {
+proc cellcheck::cross_check {S cells {opts {}}} {
     set vdd [spec::value $S supply vdd]
     set half [expr {0.5 / [spec::value $S clock freq]}]
     set tag [expr {[dict size $opts] ? "xcheck_[join [dict values $opts] _]" : "xcheck"}]
@@ -80,12 +80,10 @@ proc cellcheck::cross_check {S cells {opts {}} {shift 0}} {
     foreach c $cells r [ng::run_many $decks {lo hi lo_out hi_out unres undec} 0 "cross-check searches"] {
         dict set found $c [bal::balance_points $S $c $r]
     }
-    # shift (knob units, for planted faults): added to every balance point
-    # before it is checked, as if the search had reported it off by that much
     set decks {}
     foreach c $cells {
         set res [dict get [bal::defaults $S $c] res]
-        set pts [lmap p [dict get $found $c] { expr {[dict get $p knob] + $shift} }]
+        set pts [lmap p [dict get $found $c] { dict get $p knob }]
         foreach sign {1 -1} side {plus minus} {
             lappend decks [bal::apply_deck $S $c [workdir $S $tag] ${c}_$side \
                 [lmap k $pts { expr {$k + $sign * 3 * $res} }] tjudge $half {*}$opts]
@@ -104,7 +102,7 @@ proc cellcheck::cross_check {S cells {opts {}} {shift 0}} {
             set good [expr {[dict get $p ok] && $qp > $hi && $qnp < $lo && $qm < $lo && $qnm > $hi}]
             if {!$good} { set ok 0 }
             lappend msgs [format "balance %+.3f ps: +3 res Q=%.2f QN=%.2f, -3 res Q=%.2f QN=%.2f V%s" \
-                [expr {[bal::to_time $S $c [expr {[dict get $p knob] + $shift}]] * 1e12}] $qp $qnp $qm $qnm [expr {$good ? "" : " WRONG"}]]
+                [expr {[dict get $p time] * 1e12}] $qp $qnp $qm $qnm [expr {$good ? "" : " WRONG"}]]
         }
         dict set out $c [dict create ok $ok msg [join $msgs {; }] \
             resolution [format "%.0f fs" [expr {[bal::to_time $S $c $res] * 1e15}]]]

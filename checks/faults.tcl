@@ -1,11 +1,7 @@
 # checks/faults.tcl -- planted faults, always applied to copies in build/faults,
-# never to the sources. A fault returns a loaded spec that points at the
-# faulty copy, so any check can be run on it unchanged.
-#
-#   faults::resize S cell device factor   one device's width times factor
-#   faults::swap_outputs S cell            Q and QN pins exchanged
-#   faults::tree, faults::apply            a patch of tests/cases/faults/
-#                                          applied to a copy of the source tree
+# never to the sources: each is a patch under tests/cases/faults/ applied to a
+# copy of the source tree, whose own benches, checks and flow then run
+# unchanged (faults::tree, faults::apply, faults::measure).
 
 source [file join [file dirname [info script]] .. spec spec.tcl]
 
@@ -21,44 +17,12 @@ proc faults::dir {} {
 proc faults::read {f} { set fh [open $f]; set t [::read $fh]; close $fh; return $t }
 proc faults::write {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh; return $f }
 
-# Write a copy of spec S (a dict) whose cell `cell` uses netlist `netlist`,
-# then load it through the normal loader.
-proc faults::respec {S tag {cell ""} {netlist ""}} {
-    set d [dict remove $S _file]
-    if {$cell ne ""} { dict set d cells $cell file $netlist }
-    set f [write [file join [dir] spec_$tag.tcl] $d]
-    spec::load $f
-}
-
-proc faults::cell_text {S cell} {
-    read [file join $::spec::root [dict get $S cells $cell file]]
-}
-
-# One device's W multiplied by factor (e.g. a NOR pull-down doubled).
-proc faults::resize {S cell device factor} {
-    set t [cell_text $S $cell]
-    set n [regsub -line "^($device\\s.*?\\sW=)\\{(\\w+)\\}" $t "\\1{$factor*\\2}" t]
-    if {$n != 1} { error "device $device not found in the $cell netlist" }
-    set tag ${cell}_${device}_x$factor
-    respec $S $tag $cell [write [file join [dir] $tag.spice] $t]
-}
-
-# Q and QN exchanged on the subcircuit's pin line.
-proc faults::swap_outputs {S cell} {
-    set t [cell_text $S $cell]
-    set sub [dict get $S cells $cell subckt]
-    set n [regsub -line "^(\\.subckt $sub .*)\\mQ QN\\M" $t {\1QN Q} t]
-    if {$n != 1} { error "pins Q QN not found on .subckt $sub" }
-    set tag ${cell}_swapq
-    respec $S $tag $cell [write [file join [dir] $tag.spice] $t]
-}
-
-# --- planted faults in the layouts and in the schematics' port lines -------
-# Each is a patch under tests/cases/faults/ whose first line says it is a
-# deliberate test bug. It is applied to a copy of the source tree
-# (build/faults/<tag>/src, with its own build/ beside it), and the copy's own
-# flow is run on it; the product reads no fault switch. A patch defines what
-# it damages:
+# --- the patches -----------------------------------------------------------
+# Each is a Tcl file under tests/cases/faults/ whose first line says it is a
+# deliberate test bug and whose next lines say what it breaks. It is applied
+# to a copy of the source tree (build/faults/<tag>/src, with its own build/
+# beside it), and the copy's own flow, benches or checks run on it; the
+# product reads no fault switch. A patch defines what it damages:
 #   proc fault::cell {S cell geo}  Magic Tcl drawn after a cell's drawing
 #                                  (appended to the copy of the cell's drawing
 #                                  script, whose draw proc it wraps)
@@ -67,6 +31,13 @@ proc faults::swap_outputs {S cell} {
 #   set fault::swaps {{a b} ...}   port names swapped in the schematic's
 #                                  .subckt line, each pair whose two names are
 #                                  both on it (the cell's netlist; bank/bank.tcl)
+#   set fault::append_to FILE      the patch appended to the copy of FILE (a
+#                                  path in the tree), for any design
+#   set fault::edit {FILE re sub}  a text substitution in the copy of FILE (a
+#                                  path in the tree): the regular expression re
+#                                  (Tcl's, whole text; (?n) makes it line-wise)
+#                                  must match exactly once and is replaced by
+#                                  sub (regsub's \1 ... refer to its groups)
 
 variable faults::tree_dirs {spec layout cells bank bench checks model hand}
 
@@ -88,6 +59,17 @@ variable faults::expect {
     q_stub            {lvs PASS structure {FAIL {mirror: Q and QN not mirror images}}}
 }
 
+# The output of a copy's flow script, which must have ended with a verdict:
+# exit status 0 or 1 (read from statusfile), no Tcl error trace and no
+# stop of ng::die. Raises an error naming what went wrong.
+proc faults::ran_to_verdict {script outfile statusfile} {
+    set st [expr {[file readable $statusfile] ? [string trim [read $statusfile]] : ""}]
+    set out [expr {[file readable $outfile] ? [read $outfile] : ""}]
+    if {$st ni {0 1}} { error "$script ended with status '$st' (a verdict is 0 or 1): [string range $out end-300 end]" }
+    if {[regexp -line {while executing|invoked from within|^rastab: } $out]} { error "$script stopped with an error: [string range $out end-300 end]" }
+    return $out
+}
+
 # A fault run's verdicts (dict gate -> {PASS|FAIL reason}) against what the
 # fault must do: "" or what differs. Prints each verdict.
 proc faults::judge {fault v} {
@@ -105,7 +87,8 @@ proc faults::judge {fault v} {
 
 proc faults::patch_dir {} { file join $::spec::root tests cases faults }
 
-# What a patch defines: dict cell 0|1 bank 0|1 swaps {...}.
+# What a patch defines: dict cell 0|1 bank 0|1 swaps {...} append_to FILE|""
+# edit {FILE re sub}|"".
 proc faults::patch_info {patch} {
     set t [read $patch]
     if {![regexp {^# DELIBERATE TEST BUG} $t]} { error "$patch: a planted fault's first line must say it is a deliberate test bug" }
@@ -114,7 +97,10 @@ proc faults::patch_info {patch} {
     $i eval $t
     set out [dict create cell [expr {[$i eval {info procs ::fault::cell}] ne ""}] \
         bank [expr {[$i eval {info procs ::fault::bank}] ne ""}] \
-        swaps [$i eval {expr {[info exists ::fault::swaps] ? $::fault::swaps : {}}}]]
+        swaps [$i eval {expr {[info exists ::fault::swaps] ? $::fault::swaps : {}}}] \
+        append_to [$i eval {expr {[info exists ::fault::append_to] ? $::fault::append_to : ""}}] \
+        edit [$i eval {expr {[info exists ::fault::edit] ? $::fault::edit : ""}}]]
+    if {[dict get $out edit] ne "" && [llength [dict get $out edit]] != 3} { error "$patch: fault::edit is {FILE regexp replacement}" }
     interp delete $i
     return $out
 }
@@ -126,13 +112,16 @@ proc faults::prelude {} {
 }
 
 # A fresh copy of the source tree for one damaged design: returns its root
-# (the copy in <root>/src, its builds in <root>/build).
+# (the copy in <root>/src, its builds in <root>/build, which links set-up's venv).
 proc faults::tree {tag} {
     variable tree_dirs
     set root [file join [dir] $tag]
     file delete -force $root
     file mkdir [file join $root src docs img] [file join $root build]
     foreach d $tree_dirs { file copy [file join $::spec::root $d] [file join $root src $d] }
+    # the Python venv of set-up is the machine's, not the product's: the copy uses it
+    set venv [file join [file dirname [dir]] venv]
+    if {[file isdirectory $venv]} { file link -symbolic [file join $root build venv] $venv }
     return $root
 }
 
@@ -173,7 +162,22 @@ proc faults::apply {root patch S design} {
         swap_ports $f [dict get $info swaps]
         lappend changed $f
     }
-    if {[dict get $info bank] && $design eq "bank"} {
+    if {[dict get $info edit] ne ""} {
+        lassign [dict get $info edit] rel re sub
+        set f [file join $src $rel]
+        if {![file readable $f]} { error "$patch: no file $rel in the copy" }
+        set t [read $f]
+        set n [regexp -all -- $re $t]
+        if {$n != 1} { error "$patch: the edit's expression matches $n times in $rel (it must match once)" }
+        regsub -- $re $t $sub t
+        write $f $t
+        lappend changed $f
+    }
+    if {[dict get $info append_to] ne ""} {
+        set f [file join $src [dict get $info append_to]]
+        write $f "[read $f]\n# ---- appended by checks/faults.tcl: the deliberate test bug tests/cases/faults/$name ----\n[prelude]$text\n"
+        lappend changed $f
+    } elseif {[dict get $info bank] && $design eq "bank"} {
         set f [file join $src bank bank_draw.tcl]
         write $f "[read $f]\n# ---- appended by checks/faults.tcl: the deliberate test bug tests/cases/faults/$name ----\n[prelude]$text
 rename ::bdraw::draw ::bdraw::draw_clean
@@ -195,4 +199,17 @@ proc ::${kind}::draw {S cell} { set geo \[::${kind}::draw_clean \$S \$cell\]; ::
 # directory, the copy's spec.
 proc faults::env {root} {
     format "cd '%s' && env -u RASTAB_SPEC RASTAB_BUILD='%s'" [file join $root src] [file join $root build]
+}
+
+# Run a Tcl script in the copy at root (its working directory the copy's
+# source tree, its build the copy's; the script is written to <root>/name.tcl).
+# The script ends by printing one line "MEASURED <list>"; returns that list's
+# one element, or raises an error with the end of the script's output.
+proc faults::measure {root name script} {
+    write [file join $root $name.tcl] $script
+    set st [catch {exec sh -c "[env $root] '[info nameofexecutable]' ../$name.tcl" 2>@1} out]
+    if {$st || ![regexp -line {^MEASURED (.*)$} $out -> m] || [llength $m] != 1} {
+        error "$name.tcl in the copy [file tail $root] did not finish: [string range $out end-400 end]"
+    }
+    lindex $m 0
 }

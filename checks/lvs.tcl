@@ -119,11 +119,7 @@ proc lvs::run {layout lsub schematic ssub dir} {
     foreach f [list $layout $schematic] {
         if {![file readable $f]} { return [list 0 $rep "no netlist $f"] }
     }
-    set st ""
-    if {[catch {exec netgen -batch lvs "$layout $lsub" "$schematic $ssub" $setup $rep </dev/null >$log 2>@1} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? "exited with status [lindex $ec 2]" : "ended: $msg"}]
-    }
+    set st [ng::run_tool $log netgen -batch lvs "$layout $lsub" "$schematic $ssub" $setup $rep]
     lassign [verdict $rep $st] ok msg
     list $ok $rep $msg
 }

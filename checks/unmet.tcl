@@ -7,7 +7,9 @@
 # Figures come from the spec check (checks/spec_check.tcl) on the results under
 # build/. A manifest item is built when all its evidence holds (spec/rastab.tcl,
 # manifest): each {test NAME} passed in the record of the test run (lines
-# "PASS name" / "FAIL name", build/tests/results.txt, written by tests/run.tcl),
+# "PASS name" / "FAIL name" / "MISS name", build/tests/results.txt, written by
+# tests/run.tcl; MISS: a failing test listed in tests/misses.tcl, printed here
+# with what it shows and why),
 # each {row ROW VIEW} was measured by the spec check, each {file PATH} exists.
 # -write writes the list as markdown (docs/unmet.md); -compare reads such a file
 # and reports every entry whose presence or status differs from this run's (the
@@ -22,15 +24,39 @@ namespace eval unmet {
     variable views {schematic {sch} extracted {ext array} layout {lay}}
 }
 
-# The record of a test run: dict name -> PASS|FAIL.
+# The record of a test run: dict name -> PASS|FAIL|MISS.
 proc unmet::record {f} {
     set r [dict create]
     if {![file readable $f]} { return $r }
     set fh [open $f]; set t [read $fh]; close $fh
     foreach line [split $t \n] {
-        if {[regexp {^(PASS|FAIL) (\S+)} $line -> kind name]} { dict set r $name $kind }
+        if {[regexp {^(PASS|FAIL|MISS) (\S+)} $line -> kind name]} { dict set r $name $kind }
     }
     return $r
+}
+
+# The list of tests that fail and cannot be fixed now (tests/misses.tcl, or
+# RASTAB_MISSES): dict name -> {shows ... why ...}. Raises an error on a list
+# that cannot be read whole.
+proc unmet::misses_file {} {
+    expr {[info exists ::env(RASTAB_MISSES)] && $::env(RASTAB_MISSES) ne "" ? $::env(RASTAB_MISSES) : [file join $::spec::root tests misses.tcl]}
+}
+proc unmet::misses {{f ""}} {
+    if {$f eq ""} { set f [misses_file] }
+    if {![file readable $f]} { error "$f: no list of misses" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    set kept [lmap line [split $t \n] { expr {[regexp {^\s*#} $line] ? [continue] : $line} }]
+    set d [join $kept \n]
+    if {[catch {dict size $d}]} { error "$f: not a list of name {shows ... why ...}" }
+    dict for {name m} $d {
+        if {![regexp {^\S+$} $name]} { error "$f: '$name' is not a test name" }
+        if {[catch {dict size $m}]} { error "$f: $name: not a dict {shows ... why ...}" }
+        foreach k {shows why} {
+            if {![dict exists $m $k] || [string trim [dict get $m $k]] eq ""} { error "$f: $name: no '$k'" }
+        }
+        if {[dict size $m] != 2} { error "$f: $name: keys other than shows and why" }
+    }
+    return $d
 }
 
 # Entries: one dict per line (kind figure|view|item, key, text).
@@ -58,6 +84,14 @@ proc unmet::entries {S form rec} {
             }
         }
     }
+    # tests that failed and are listed as misses (tests/misses.tcl)
+    set ml [misses]
+    dict for {name kind} $rec {
+        if {$kind ne "MISS"} continue
+        set m [expr {[dict exists $ml $name] ? [dict get $ml $name] : {shows "-" why "not in the list of misses"}}]
+        lappend out [dict create kind miss key "miss $name" name $name shows [dict get $m shows] why [dict get $m why] \
+            status "failing test"]
+    }
     # manifest items
     dict for {id item} [dict get $S manifest] {
         set miss {}
@@ -72,6 +106,8 @@ proc unmet::entries {S form rec} {
                         lappend miss "no test $pat ran"
                     } elseif {[llength [lsearch -all -exact [dict values $hit] FAIL]]} {
                         lappend miss "test $pat failed"
+                    } elseif {[llength [lsearch -all -exact [dict values $hit] MISS]]} {
+                        lappend miss "test $pat failed (a listed miss)"
                     }
                 }
                 row {
@@ -106,6 +142,7 @@ proc unmet::text {entries} {
             }
             view { lappend L [format "  %-14s %-14s %s" [dict get $e row] [dict get $e view] "not measured in this view yet"] }
             item { lappend L [format "  %-20s %s: %s" [dict get $e id] [dict get $e what] [dict get $e note]] }
+            miss { lappend L [format "  miss %s: shows %s; why: %s" [dict get $e name] [dict get $e shows] [dict get $e why]] }
         }
     }
     join $L \n
@@ -119,6 +156,7 @@ proc unmet::markdown {S form entries} {
     set figs [lmap e $entries { expr {[dict get $e kind] eq "figure" ? $e : [continue]} }]
     set vws [lmap e $entries { expr {[dict get $e kind] eq "view" ? $e : [continue]} }]
     set its [lmap e $entries { expr {[dict get $e kind] eq "item" ? $e : [continue]} }]
+    set mss [lmap e $entries { expr {[dict get $e kind] eq "miss" ? $e : [continue]} }]
     lappend L "## Figures not met" "" "| row | view | corner | limit | best so far | status | note |" "|---|---|---|---|---|---|---|"
     foreach e $figs {
         lappend L "| [dict get $e row] | [dict get $e view] | [dict get $e corner] | [dict get $e limit] | [dict get $e best] | [dict get $e status] | [string map {| /} [dict get $e note]] |"
@@ -127,6 +165,9 @@ proc unmet::markdown {S form entries} {
     foreach e $vws { lappend L "| [dict get $e row] | [dict get $e view] | [dict get $e status] |" }
     lappend L "" "## Deliverables not built" "" "| item | what | status | missing |" "|---|---|---|---|"
     foreach e $its { lappend L "| [dict get $e id] | [dict get $e what] | [dict get $e status] | [string map {| /} [dict get $e note]] |" }
+    lappend L "" "## Tests listed as misses" "" "Tests that fail and cannot be fixed now (tests/misses.tcl): they stay in, and the run counts them here." \
+        "" "| test | what it shows | why |" "|---|---|---|"
+    foreach e $mss { lappend L "| [dict get $e name] | [string map {| /} [dict get $e shows]] | [string map {| /} [dict get $e why]] |" }
     lappend L ""
     join $L \n
 }
@@ -152,6 +193,10 @@ proc unmet::keys_of_markdown {text} {
             Deliverables* {
                 if {[lindex $cells 0] eq "item"} continue
                 lappend keys "item [lindex $cells 0]"
+            }
+            Tests* {
+                if {[lindex $cells 0] eq "test"} continue
+                lappend keys "miss [lindex $cells 0]"
             }
         }
     }

@@ -27,20 +27,10 @@ namespace eval lay {
 source [file join $lay::here .. bench balance_skew.tcl]
 source [file join $lay::here .. checks lvs.tcl]
 source [file join $lay::here .. checks layout_check.tcl]
+# L::write_result (the drawing helpers need Magic only when they are called)
+source [file join $lay::here lib.tcl]
 
 proc lay::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-
-# Run a tool with stdin from /dev/null and its output in log. Returns "" when
-# it exited 0, else how it ended.
-proc lay::run_tool {log args} {
-    if {![catch {exec {*}$args </dev/null >$log 2>@1} msg opts]} { return "" }
-    set ec [dict get $opts -errorcode]
-    switch [lindex $ec 0] {
-        CHILDSTATUS { return "exited with status [lindex $ec 2]" }
-        CHILDKILLED { return "was killed by [lindex $ec 2]" }
-        default { return "could not run ($msg)" }
-    }
-}
 
 proc lay::magic_rc {} {
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -58,7 +48,7 @@ proc lay::magic {script log envs} {
         if {[info exists ::env($k)]} { lappend saved $k $::env($k) } else { lappend saved $k {} }
         set ::env($k) $v
     }
-    set st [run_tool $log magic -dnull -noconsole -rcfile $rc $script]
+    set st [ng::run_tool $log magic -dnull -noconsole -rcfile $rc $script]
     foreach {k v} $saved { if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v } }
     return $st
 }
@@ -129,7 +119,7 @@ proc lay::klayout_drc {dir sub} {
     file delete -force $rep $log
     set gds [file join $dir $sub.gds]
     if {![file readable $gds]} { return [list 0 -1 $rep {} "no GDS $gds"] }
-    set st [run_tool $log klayout -b -nc -rx -r $deck -rd input=$gds -rd top_cell=$sub \
+    set st [ng::run_tool $log klayout -b -nc -rx -r $deck -rd input=$gds -rd top_cell=$sub \
         -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1]
     klayout_verdict $rep $log $st
 }
@@ -168,28 +158,32 @@ proc lay::pex_verdict {file top} {
     list 1 "$nr resistors, $nc capacitors"
 }
 
+# Run a KLayout Python script of layout/ (written for both ways): by the
+# klayout module of $PYTHON_EXE where there is one (a tenth of the time
+# KLayout's application takes to start), with pyargs on its command line; else
+# by KLayout itself (mode -b or -zz) with rdargs ({name value ...}). Returns
+# its output, or an error.
+proc lay::klayout_py {script pyargs rdargs {mode -b}} {
+    set py [file join $spec::root layout $script]
+    if {[info exists ::env(PYTHON_EXE)] && ![catch {exec $::env(PYTHON_EXE) $py {*}$pyargs 2>@1} out]} { return $out }
+    exec klayout $mode -nc -rx -r $py {*}[concat {*}[lmap {k v} $rdargs { list -rd $k=$v }]] 2>@1
+}
+
 # KLayout's bounding box of a cell in a written GDS: {x0 y0 x1 y1} in um, or "".
-# Read by the klayout module of $PYTHON_EXE where there is one (a tenth of
-# the time KLayout's application takes to start), else by KLayout itself.
 proc lay::gds_bbox {gds top} {
-    set py [file join $spec::root layout gds_bbox.py]
-    set re {BBOX (\S+) (\S+) (\S+) (\S+)}
-    if {!([info exists ::env(PYTHON_EXE)] && ![catch {exec $::env(PYTHON_EXE) $py $gds $top 2>@1} out] && [regexp $re $out])} {
-        if {[catch {exec klayout -b -nc -rx -r $py -rd gds=$gds -rd top=$top 2>@1} out] || ![regexp $re $out]} { return "" }
+    if {[catch {klayout_py gds_bbox.py [list $gds $top] [list gds $gds top $top]} out]
+            || ![regexp {BBOX (\S+) (\S+) (\S+) (\S+)} $out -> x0 y0 x1 y1]} {
+        return ""
     }
-    regexp $re $out -> x0 y0 x1 y1
     list $x0 $y0 $x1 $y1
 }
 
-# A PNG of a GDS (layout/render.py), by $PYTHON_EXE's klayout module where
-# there is one, else by KLayout itself.
+# A PNG of a GDS (layout/render.py); 1 when it was written.
 proc lay::render {gds png {width 700} {box ""}} {
-    set py [file join $spec::root layout render.py]
     file delete -force $png
-    if {!([info exists ::env(PYTHON_EXE)] && ![catch {exec $::env(PYTHON_EXE) $py $gds $png $width {*}[expr {$box eq "" ? {} : [join $box ,]}] 2>@1}])} {
-        set win [expr {$box eq "" ? {} : [list -rd box=[join $box ,]]}]
-        catch {exec klayout -zz -nc -rx -r $py -rd gds=$gds -rd out=$png -rd width=$width {*}$win 2>@1}
-    }
+    set win [expr {$box eq "" ? {} : [join $box ,]}]
+    catch {klayout_py render.py [concat $gds $png $width $win] [concat gds $gds out $png width $width \
+        [expr {$win eq "" ? {} : [list box $win]}]] -zz}
     file exists $png
 }
 
@@ -328,9 +322,7 @@ if {[info exists argv0] && [file tail $argv0] eq "layout.tcl"} {
     foreach c $cells {
         set res [dict get $all $c]
         dict set res complete 1
-        set f [file join $rdir $c.tcl]
-        set fh [open $f.tmp w]; puts $fh $res; close $fh
-        file rename -force $f.tmp $f
+        L::write_result [file join $rdir $c.tcl] $res
         foreach g $lay::gates { if {![lindex [dict get $res gates $g] 0]} { incr fail; break } }
         puts [lay::summary $c $res $lay::gates]
     }

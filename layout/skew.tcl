@@ -90,9 +90,7 @@ if {[info exists argv0] && [file tail $argv0] eq "skew.tcl"} {
     }
     set fail [expr {[llength $cells] - [dict size $all]}]
     dict for {c r} $all {
-        set f [file join $rdir $c.tcl]
-        set fh [open $f.tmp w]; puts $fh $r; close $fh
-        file rename -force $f.tmp $f
+        L::write_result [file join $rdir $c.tcl] $r
         if {![lindex [dict get $r gates skew] 0]} { incr fail }
         puts [lay::summary $c $r skew]
     }

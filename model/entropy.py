@@ -136,6 +136,15 @@ def smallest(ok):
     return int(idx[0] + 1) if idx.size else -1
 
 
+def n_required(ns):
+    """The N a bank needs when it must meet every criterion in ns: the largest
+    of them; -1 (not reached within nmax) when any of them is -1."""
+    ns = [int(x) for x in ns]
+    if not ns or any(x == 0 or x < -1 for x in ns):
+        die(f"n_required: not an N or -1: {ns}")
+    return -1 if -1 in ns else max(ns)
+
+
 def fit_curve(n, H):
     """Fit H(N) = h(1/2 + r^N / 2): one parameter r, the effective 2|eps|."""
     sel = H < 0.9999999
@@ -167,8 +176,8 @@ def analyse(r, target, nmax, banks, seed, tol, n_bank):
     out["N_yield99_gauss"] = smallest(g["yield"] >= 0.99)
     # the bank-size criterion of the spec (bank.criterion yield99): 99 % of banks at
     # or above the target by both recomputes; -1 when not reached within nmax
-    both = (out["N_yield99"], out["N_yield99_gauss"])
-    out["N_req"] = -1 if -1 in both else max(both)
+    out["N_req"] = n_required((out["N_yield99"], out["N_yield99_gauss"]))
+    out["nmax"] = int(nmax)
     # Lemma 1 and the mean bias of the XOR, recomputed against the closed form
     out["eps1_gauss"] = g["eps1"]
     out["eps1_closed"] = float(eps_closed(r["mnr"]))

@@ -24,10 +24,18 @@ supply {
 # Process corners are named by what the devices do (tt, ss = slow n and slow p,
 # ff = fast n and fast p). The library's sf/fs labels are swapped relative to
 # its header, so rastab does not use sf/fs at all.
-# ci: tt/27 and the two corners where the rows are worst in the full run
-# (docs/characterization.md): ss/-40 C, the highest MNR of every topology (the
-# least thermal noise against the same mismatch), so the most cells for 0.99
-# bit; ss/125 C, the slowest cells and the highest bank current.
+# ci: tt/27, ss/-40 and ss/125. What the full run (make mc-full, 500 samples,
+# nine corners) shows of them:
+# - ss/-40 C: the NOR latch's highest MNR, 15.6 against 13.8 at ff/-40 and 14.3
+#   at tt/-40 (docs/characterization.md, table). It is not the highest of every
+#   topology: the NAND latch's is at ff/-40 (27.8; 25.1 at ss/-40), the
+#   StrongARM's at tt/-40 (27.9; 27.8 at ss/-40). Nor does it ask the most
+#   cells: the NOR's N required (yield99) is 131 at ss/-40, 144 at ff/-40 and
+#   137 at tt/27, and its mean entropy at N = 64 is lowest at ff/-40 (0.969,
+#   resampled; 0.978 at ss/-40) (docs/entropy.md, the two tables).
+# - ss/125 C: the highest bank current of the three CI corners, 328.0 uA
+#   against 325.5 at tt/27 and 284.1 at ss/-40 (docs/datasheet.md, make
+#   datasheet; the bank benches run at the CI corners only).
 corners {
   process {tt ss ff}
   temp    {value {-40 27 125} unit C}
@@ -44,8 +52,11 @@ clock {
 
 # N was first set by the hand analysis (docs/hand_analysis.md) and is replaced
 # by the entropy model's figure from the measured Monte Carlo spread, for the
-# topology chosen on measured figures (docs/datasheet.md): the NOR latch, whose MNR (15 to 18 at
-# the CI corners) is the lowest of the three. The criterion below asks for more
+# topology chosen on measured figures (docs/datasheet.md): the NOR latch, whose MNR is the
+# lowest of the three at every corner of the full run (docs/characterization.md, make
+# mc-full: NOR 13.4 at tt/27, 12.2 at ss/125, 15.6 at ss/-40, 11.5 to 15.6 over the nine
+# corners; NAND 19.0 to 27.8; StrongARM 19.8 to 27.9; the CI form's 40 samples give the NOR
+# 14.8, 14.5 and 17.6 at those three corners, docs/datasheet.md). The criterion below asks for more
 # cells than the bank_size limit allows (docs/datasheet.md gives the figure per
 # corner), so N is held at that limit, 64, where the mean entropy is highest
 # within it; the spec check reports the rows this leaves unmet. No limit is
@@ -258,6 +269,8 @@ manifest {
   fault.ties          {what "planted: Q tied to VGND, the inputs tied together, a contact removed" evidence {{test fault_tie_q_vgnd_*} {test fault_tie_inputs_*} {test fault_open_via_*}}}
   fault.structure     {what "planted: a guard-ring gap, a stub on one output" evidence {{test fault_ring_gap_nor} {test fault_q_stub_nor}}}
   gate.inputs         {what "every sign-off gate fails on a missing, cut or garbled input" evidence {{test gate_*_fails} {test gate_*_fail}}}
+  gate.spec           {what "the spec check's gate: the rows pinned in a test, planted result files (scaling, sign, worst-case picks, figures refused)" evidence {{test spec_rows_are_the_specifications} {test pinned_*} {test gate_spec_*} {test model_n_required_is_the_largest}}}
+  tests.misses        {what "failing tests listed as misses, every other failure fails the run" evidence {{file tests/misses.tcl} {test runner_*} {test unmet_list_prints_a_listed_miss}}}
   kit.untouched       {what "nothing written under the kit by the bank flow" evidence {{test kit_unchanged_by_the_bank_flow} {test kit_check_catches_a_written_file} {test bank_std_cells_read_from_the_copy}}}
   later.aging         {what "aging: per-device threshold shifts, power-up Markov model (-60..60 mV, 1 mV steps)" evidence {}}
   later.sram6t        {what "6T power-up cell with its write-and-read pattern test (at most 16x16)" evidence {}}

@@ -5,9 +5,13 @@
 # (build/tests/results.txt), print the unmet list (checks/unmet.tcl, compared
 # with the committed docs/unmet.md as one more test), and end with
 #   N passed, N failed
-# Nothing is skipped: a test that does not pass fails. Exit status is non-zero
-# when a test failed.
+# Nothing is skipped: a test that does not pass fails, except a test listed in
+# tests/misses.tcl (RASTAB_MISSES), which fails as a miss: counted apart,
+# recorded MISS and printed in the unmet list with what it shows and why. A
+# listed test that passes, is skipped or does not run fails the run, as does a
+# list that cannot be read. Exit status is non-zero when a test failed.
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. checks unmet.tcl]
 set files [lsort [glob -directory $here test_*.tcl]]
 if {[llength $argv]} {
     set files [lmap a $argv { file normalize $a }]
@@ -36,13 +40,20 @@ proc gather {fh i} {
     incr ::finished
 }
 
-set pass 0; set fail 0
+set pass 0; set fail 0; set miss 0
 set record {}
+set seen_names {}
+# the listed misses; a list that cannot be read fails the run
+if {[catch {unmet::misses} misses]} {
+    puts "FAIL misses_list_read: $misses"
+    set misses [dict create]
+    incr fail
+}
 # the fault report: every planted-fault test, whether its check caught the
 # fault, and what the check printed (the "|" lines the test wrote before it)
 set faults {}
 proc report {i} {
-    global files out rc took pass fail skip faults
+    global files out rc took pass fail miss faults misses seen_names
     set f [lindex $files $i]
     set name [file rootname [file tail $f]]
     puts "== $name"
@@ -52,9 +63,21 @@ proc report {i} {
         if {[regexp {^(PASS|FAIL|SKIP) (\S+)} $line -> kind tname]} {
             set tname [string trimright $tname :]
             incr seen
-            switch $kind { PASS { incr pass } default { incr fail } }
-            lappend ::record "[expr {$kind eq "PASS" ? "PASS" : "FAIL"}] $tname"
-            puts "  $line"
+            lappend seen_names $tname
+            set listed [dict exists $misses $tname]
+            if {$listed && $kind eq "FAIL"} {
+                incr miss
+                lappend ::record "MISS $tname"
+                puts "  MISS $tname (listed in [unmet::misses_file]: [dict get $misses $tname why]): [string range $line 5 end]"
+            } elseif {$listed} {
+                incr fail
+                lappend ::record "FAIL $tname"
+                puts "  FAIL $tname: listed as a miss in [unmet::misses_file] but $kind: [expr {$kind eq "PASS" ? "take it off the list" : "a listed test must run"}]"
+            } else {
+                switch $kind { PASS { incr pass } default { incr fail } }
+                lappend ::record "[expr {$kind eq "PASS" ? "PASS" : "FAIL"}] $tname"
+                puts "  $line"
+            }
             if {[string match *fault* $tname] || [string match *catch* $tname] || [string match gate_* $tname]} { lappend faults [list $name $tname $kind $said] }
             set said {}
         } elseif {[string trim $line] ne ""} {
@@ -94,6 +117,15 @@ while {$shown < $n} {
     while {$shown < $n && [info exists rc($shown)]} { report $shown; incr shown }
 }
 
+# a listed miss that no test file reported
+dict for {name m} $misses {
+    if {$name ni $seen_names} {
+        puts "FAIL $name: listed as a miss in [unmet::misses_file] but no test of this name ran"
+        lappend record "FAIL $name"
+        incr fail
+    }
+}
+
 # the fault report (build/tests/fault_report.md)
 set b [expr {[info exists ::env(RASTAB_BUILD)] ? $::env(RASTAB_BUILD) : [file join $here .. build]}]
 file mkdir [file join $b tests]
@@ -124,5 +156,6 @@ if {![llength $argv]} {
     if {$st} { puts "FAIL unmet_list_matches_docs"; incr fail } else { puts "PASS unmet_list_matches_docs"; incr pass }
 }
 puts [format "total time %d s" [expr {[clock seconds] - $t0}]]
+puts "$miss listed miss[expr {$miss == 1 ? "" : "es"}] (failing tests listed in [unmet::misses_file], in the unmet list)"
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

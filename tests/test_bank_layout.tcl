@@ -108,10 +108,7 @@ foreach fault $fixed {
 ng::run_jobs $cmds $logs 0 "planted bank faults"
 foreach fault $fixed root $roots {
     test fault_${fault}_bank {
-        set st [string trim [slurp [file join $root bank.status]]]
-        set out [slurp [file join $root bank.out]]
-        if {$st ni {0 1}} { return "bank_build.tcl ended with status '$st': [string range $out end-300 end]" }
-        if {[regexp -line {while executing|invoked from within|^rastab: } $out]} { return "bank_build.tcl stopped with an error: [string range $out end-300 end]" }
+        set out [faults::ran_to_verdict bank_build.tcl [file join $root bank.out] [file join $root bank.status]]
         set v [dict create]
         foreach {- g k why} [regexp -all -inline -line {^bank +(drc|lvs) +(PASS|FAIL) +(.*)$} $out] { dict set v $g [list $k $why] }
         set d [faults::judge $fault $v]

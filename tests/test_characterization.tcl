@@ -2,6 +2,7 @@
 # (build/results/ci, made by `make characterize` before the tests run).
 source [file join [file dirname [info script]] testlib.tcl]
 source [file join $tl_root bench characterize.tcl]
+source [file join $tl_root checks faults.tcl]
 
 set S [spec::load]
 set dir [ng::build_dir tests char]
@@ -66,14 +67,19 @@ foreach c [dict keys [dict get $S cells]] {
     }
 }
 test static_noise_check_catches_wrong_sizing {
-    # planted fault: every density doubled (the sources sqrt 2 too large, as
-    # with ts where 2 ts belongs)
-    set ref [noise::static_reference $S nor tt 27 tests]
-    set prof [noise::scaled [noise::static_profile $S nor tt 27 100e-9 tests] 2.0]
-    set d [noise::static_tran_deck $S nor $dir nor_static_bad tt 27 $prof 11]
-    set r [ng::run $d rms]
-    set ratio [expr {[dict get $r rms] / $ref}]
-    puts [format "  nor at rest, densities doubled: ratio %.3f" $ratio]
+    # planted fault (noise_half_ts.tcl): the sources sized with ts where 2 ts
+    # belongs (sqrt 2 too large, as if every density were doubled), in a copy
+    # of the source tree whose static benches run as above
+    set root [faults::tree char_noise_half_ts]
+    faults::apply $root [file join [faults::patch_dir] noise_half_ts.tcl] $S nor
+    lassign [faults::measure $root static [join [list "source bench/noise.tcl" "set S \[spec::load\]" \
+        "set ref \[noise::static_reference \$S nor tt 27 tests\]" \
+        "set prof \[noise::static_profile \$S nor tt 27 100e-9 tests\]" \
+        "set d \[noise::static_tran_deck \$S nor \[ng::build_dir tests char\] nor_static tt 27 \$prof 11\]" \
+        "puts \"MEASURED \[list \[list \$ref \[dict get \[ng::run \$d rms\] rms\]\]\]\""] \n]] ref rms
+    set ratio [expr {$rms / $ref}]
+    puts [format "  nor at rest, sources sized with ts for 2 ts: .noise %.4f mV rms, transient %.4f mV rms, ratio %.3f" \
+        [expr {$ref * 1e3}] [expr {$rms * 1e3}] $ratio]
     if {abs($ratio - 1) <= 0.10} { return "sources sqrt 2 too large passed (ratio $ratio)" }
 }
 
@@ -158,12 +164,13 @@ test prediction_check_catches_doubled_noise {
     # planted fault: the transient sources twice too large (densities x4)
     if {![file readable $ftop]} { return "missing $ftop (make characterize)" }
     set fh [open $ftop]; set r [read $fh]; close $fh
-    set nskew::fault_scale 4.0
-    # the CI form's stages, as the characterization runs them
-    set nskew::stages [dict get [char::form ci] stages]
-    set nskew::points [dict get [char::form ci] points]
-    set ns [nskew::measure $S $top tt 27 tests_fault]
-    set nskew::fault_scale 1.0
+    # the patch applied to a copy of the source tree, whose noise-skew bench
+    # runs with the CI form's stages, as the characterization runs them
+    set root [faults::tree noise_doubled]
+    faults::apply $root [file join [faults::patch_dir] noise_doubled.tcl] $S $top
+    set ns [faults::measure $root measure [join [list "source bench/characterize.tcl" "set S \[spec::load\]" \
+        "set nskew::stages \[dict get \[char::form ci\] stages\]" "set nskew::points \[dict get \[char::form ci\] points\]" \
+        "puts \"MEASURED \[list \[nskew::measure \$S $top tt 27 tests_fault\]\]\""] \n]]
     puts [format "  sources doubled: sigma_n %.1f fs (%.1f..%.1f), predicted %.1f fs" [expr {[dict get $ns sigma_t]*1e15}] \
         [expr {[dict get $ns sigma_lo_t]*1e15}] [expr {[dict get $ns sigma_hi_t]*1e15}] [expr {[dict get $r predicted sigma_n]*1e15}]]
     if {[within [dict get $r predicted sigma_n] [dict get $ns sigma_lo_t] [dict get $ns sigma_hi_t]]} {
@@ -187,10 +194,26 @@ test noise_fit_predicts_held_out_points {
     if {!$hok} { return "the probit fit missed a held-out point" }
 }
 test fault_held_out_check_catches_shifted_mu {
-    # planted fault: the fit's mu moved by 1.5 sigma_n (the same evaluations)
+    # planted fault (fit_mu_shifted.tcl): the probit fit reports mu 1.5 sigma
+    # high. In a copy of the source tree, the characterization's last stage
+    # (its probit data) is fitted anew by the copy's fit, which gives the
+    # result its mu and interval as the characterization does, and the copy's
+    # held-out check judges it on the same evaluations as above.
     if {![file readable $ftop]} { return "missing $ftop (make characterize)" }
-    lassign [nskew::holdout_judge $S $top $rtop $hrun [expr {1.5 * [dict get $rtop sigma_n]}]] fok fpts
-    puts "  mu moved by 1.5 sigma_n: [holdout_line $fpts]"
+    # the clean fit of that stage gives the result's mu: the refit changes nothing but the patch
+    set f0 [ng::fit probit [dict get $rtop probit_data]]
+    if {abs([bal::to_time $S $top [dict get $f0 mu]] - [dict get $rtop noise_mu]) > 1e-6 * [dict get $rtop sigma_n]} {
+        return "the refit of [dict get $rtop probit_data] does not give the result's mu: the fault test proves nothing"
+    }
+    set root [faults::tree char_fit_mu_shifted]
+    faults::apply $root [file join [faults::patch_dir] fit_mu_shifted.tcl] $S $top
+    lassign [faults::measure $root holdout [join [list "source bench/noise_skew.tcl" "set S \[spec::load\]" \
+        [list set r $rtop] [list set run $hrun] \
+        "set f \[ng::fit probit \[dict get \$r probit_data\]\]" \
+        "foreach {k x} {noise_mu mu noise_mu_lo mu_lo noise_mu_hi mu_hi} { dict set r \$k \[bal::to_time \$S $top \[dict get \$f \$x\]\] }" \
+        "puts \"MEASURED \[list \[list \[dict get \$r noise_mu\] \[nskew::holdout_judge \$S $top \$r \$run\]\]\]\""] \n]] fmu fj
+    lassign $fj fok fpts
+    puts [format "  fit's mu reported %+.2f sigma_n off: %s" [expr {($fmu - [dict get $rtop noise_mu]) / [dict get $rtop sigma_n]}] [holdout_line $fpts]]
     if {$fok} { return "a shifted fit passed the held-out check" }
 }
 # the model-library cross-check of the CI form: device-pair mismatch with

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] testlib.tcl]
 source [file join $tl_root bench entropy.tcl]
 source [file join $tl_root bench noise.tcl]
 source [file join $tl_root hand entropy.tcl]
+source [file join $tl_root checks faults.tcl]
 
 set S [spec::load]
 set py [file join [ng::build_dir] venv bin python]
@@ -163,10 +164,25 @@ test xor_quiet_step_keeps_every_outcome {
     if {$fine ne $coarse} { return "the outcomes differ: $fine / $coarse" }
 }
 test xor_check_catches_inverted_tree {
-    # planted fault: the same cycles with the trees' outputs read inverted (an XNOR tree)
-    foreach b [xorc::evaluate $raw 1] {
-        puts "  inverted: [xorc::summary $b]"
+    # planted fault (xnor_tree.tcl): the trees built of XNOR gates, in a copy
+    # of the source tree whose XOR bench and check run 16 evaluations in one
+    # deck (the copy reads this build's characterization of the cell, as
+    # xorc::char_result finds it)
+    set root [faults::tree entropy_xnor_tree]
+    faults::apply $root [file join [faults::patch_dir] xnor_tree.tcl] $S $top
+    foreach form {ci full} {
+        set f [file join [char::result_dir $form] ${top}_tt_27.tcl]
+        if {![file readable $f]} continue
+        file mkdir [file join $root build results $form]
+        file copy $f [file join $root build results $form]
+        break
+    }
+    set bs [faults::measure $root xor [join [list "source bench/xor_check.tcl" "set S \[spec::load\]" \
+        "puts \"MEASURED \[list \[xorc::evaluate \[xorc::simulate \$S $top 16 1\]\]\]\""] \n]]
+    foreach b $bs {
+        puts "  XNOR tree: [xorc::summary $b]"
         if {[dict get $b ok]} { return "an inverted tree passed for N=[dict get $b N]" }
     }
+    if {[llength $bs] != [llength $xorc::banks]} { return "[llength $bs] banks judged, not [llength $xorc::banks]" }
 }
 done

@@ -113,10 +113,7 @@ ng::run_jobs $cmds $logs 0 "planted layout faults"
 # lines of drc and lvs must say the same. An error names what is missing (a
 # run that stopped without a verdict).
 proc verdicts {root c} {
-    set st [string trim [slurp [file join $root layout.status]]]
-    set out [slurp [file join $root layout.out]]
-    if {$st ni {0 1}} { error "layout.tcl ended with status '$st' (a verdict is 0 or 1): [string range $out end-300 end]" }
-    if {[regexp -line {while executing|invoked from within|^rastab: } $out]} { error "layout.tcl stopped with an error: [string range $out end-300 end]" }
+    set out [faults::ran_to_verdict layout.tcl [file join $root layout.out] [file join $root layout.status]]
     if {![regexp -line "^$c +area (.*)$" $out -> line]} { error "layout.tcl printed no verdict line for $c" }
     set v [dict create]
     foreach g {draw drc lvs pex structure} {

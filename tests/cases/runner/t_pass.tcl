@@ -1,0 +1,5 @@
+# A fixture of tests/test_runner.tcl (run by tests/run.tcl there, never by make test's own run):
+# one test that passes.
+source [file join [file dirname [info script]] .. .. testlib.tcl]
+test runner_fixture_pass {}
+done

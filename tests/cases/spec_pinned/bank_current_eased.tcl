@@ -1,0 +1,6 @@
+# A spec that is not the specification: the real spec/rastab.tcl with one edit
+# (the script 'edit', on the dict d): bank_current eased from 200 to 200.1 uA (its text still "200 uA").
+# It loads (the loader checks form, not values); the pinned table of
+# tests/test_spec_gate.tcl must refuse it, naming 'key'.
+edit {dict set d limits bank_current limit 200.1}
+key bank_current.limit

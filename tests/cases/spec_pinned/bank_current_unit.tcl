@@ -1,0 +1,6 @@
+# A spec that is not the specification: the real spec/rastab.tcl with one edit
+# (the script 'edit', on the dict d): bank_current in mA (200 mA, a thousand times the limit).
+# It loads (the loader checks form, not values); the pinned table of
+# tests/test_spec_gate.tcl must refuse it, naming 'key'.
+edit {dict set d limits bank_current unit mA}
+key bank_current.unit

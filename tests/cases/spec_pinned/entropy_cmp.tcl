@@ -1,0 +1,6 @@
+# A spec that is not the specification: the real spec/rastab.tcl with one edit
+# (the script 'edit', on the dict d): entropy judged as a greatest value.
+# It loads (the loader checks form, not values); the pinned table of
+# tests/test_spec_gate.tcl must refuse it, naming 'key'.
+edit {dict set d limits entropy cmp le}
+key entropy.cmp

@@ -58,7 +58,10 @@ figure of the specification not yet met (row, view, corner, limit, best value so
 view not yet measured, and each deliverable of the manifest not yet built. It is empty only when
 all are built and met. An unmet figure does not fail CI; everything else does: a bench that did
 not run or parse, DRC or LVS errors, a planted fault not caught, a cross-check that disagrees.
-Nothing is skipped. No release while the list holds a row. A row that analysis and three recorded
+Nothing is skipped. A test that fails and cannot be fixed now is listed in `tests/misses.tcl`
+(its name, what its failure shows, why it cannot be fixed now): the run counts it as a miss, not a
+failure, and the unmet list prints it; a listed test that passes, is skipped or does not run fails
+the run. A failing test is listed there, never deleted or swapped for one that passes. No release while the list holds a row. A row that analysis and three recorded
 attempts (`docs/attempts.md`) show out of reach stays in the list with its best figure.
 
 ## Checks that can be trusted
@@ -68,7 +71,13 @@ attempts (`docs/attempts.md`) show out of reach stays in the list with its best 
 - For a check over several corners, ports or layers, a planted case in which a single item fails
   while the rest pass, once for each side of the limit and each term of the verdict.
 - A test compares the corners, temperatures and limits that the benches and checks use with the
-  spec file's values.
+  spec file's values. The specification's rows themselves (limit, comparison, unit, text, views,
+  corners) are written once more in `tests/test_spec_gate.tcl`, never read from the spec file: a
+  spec that differs from them fails, and the spec check's gate cases plant around those values.
+- The spec check judges only what it reads from the benches' result files: its gate cases
+  (`tests/cases/spec_results.tcl`) write such files, so the unit scaling, the sign and every
+  worst-case pick are judged too. A figure that cannot be a measurement (negative or zero where the
+  quantity cannot be, NaN, infinite, out of range, garbled) is "not measured" (NONE), never PASS.
 - Each reported figure is compared with an independent simulation, close enough to catch a
   factor of 2, a swapped edge or sense, and min for max.
 - A figure counts only if a simulation or tool produced it in this run. Noise is physics sized
@@ -105,7 +114,8 @@ attempts (`docs/attempts.md`) show out of reach stays in the list with its best 
 - Sign-off is on the GDS that is handed over: Magic draws and writes the GDS, a fresh Magic reads
   it back for DRC, the LVS netlist and (in a process of its own) the R+C extraction, and KLayout
   checks the same GDS. Magic writes a via1 cut only where the via region is 0.26 um square.
-- Planted layout and port faults are Tcl patches in `tests/cases/faults/` (first line: a
-  deliberate test bug), applied by `checks/faults.tcl` to a copy of the source tree whose own flow
-  runs; the product reads no fault switch. Nothing is written under `$PDK_ROOT`: the bank's
+- Every planted fault (layout, ports, netlists, benches, fits) is a Tcl patch in
+  `tests/cases/faults/` (first line: a deliberate test bug, then what it breaks), applied by
+  `checks/faults.tcl` to a copy of the source tree whose own flow or bench runs; the product reads
+  no fault switch. Nothing is written under `$PDK_ROOT`: the bank's
   standard-cell layouts are copied into build/ first.

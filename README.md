@@ -20,18 +20,20 @@ Python venv in `build/venv` with numpy, scipy and matplotlib. The process kit mu
 `$PDK_ROOT` (default `/opt/pdk`, with `sky130A`); Magic, netgen, KLayout and Icarus Verilog
 must be on PATH. CI (`.ci/run`) runs `make test`; every stage prints its time.
 
-Measured on a clean clone (fbc8457) with CI=true and an empty HOME, pinned to 2 cores by
-`taskset -c 2,3` (2026-12-17): 4296 s in all (72 min: set-up 24 s, layouts 49 s, characterization
-881 s, bank laid out and its benches 932 s, tests 2386 s, of which the entropy tests with the
-transistor-level XOR check ran 1939 s and the characterization tests 1423 s beside the other files,
-the cells' planted layout faults 447 s and the bank's 280 s), 235 passed, 0 failed. The last landed
-commit (ffb9103), run at the same time on the other two cores (`taskset -c 0,1`; its bank flow made
-to read the standard cells from a copy, so that the kit stayed unwritten), took 3976 s (66 min).
-Both are over the 60 minutes that DEVELOPERS.md sets, on a machine that runs the unchanged
-characterization 1.3 times slower (881 s) than the one of the earlier measurement (678 s, 2354 s
-in all). The CI short forms: the NOR latch at tt/27, ss/125 and ss/-40 C and the rival cells at
-tt/27 C, 40 Monte Carlo samples each, and the extracted NOR cell at tt/27 C. The planted-fault and
-gate report is written to `build/tests/fault_report.md`; the unmet list ends the output.
+`make test` (what `.ci/run` runs) on a clean clone of fbc8457 with CI=true and an empty HOME,
+pinned to 2 cores by `taskset -c 2,3` (2026-12-17): 4296 s in all (72 min: set-up 24 s, layouts
+49 s, characterization 881 s, bank laid out and its benches 932 s, tests 2386 s, of which the
+entropy tests with the transistor-level XOR check ran 1939 s and the characterization tests 1423 s
+beside the other files, the cells' planted layout faults 447 s and the bank's 280 s), 235 passed,
+0 failed. `make test` on the last landed commit (ffb9103), run at the same time on the other two
+cores (`taskset -c 0,1`; its bank flow made to read the standard cells from a copy, so that the kit
+stayed unwritten), took 3976 s (66 min). Both are over the 60 minutes that DEVELOPERS.md sets, on a
+machine that runs the unchanged characterization 1.3 times slower (881 s) than the one of the
+earlier measurement (`make test` on a clean clone of 6ff3f62 pinned by `taskset -c 0,1`:
+characterization 678 s, 2354 s in all). The CI short forms: the NOR latch at tt/27, ss/125 and
+ss/-40 C and the rival cells at tt/27 C, 40 Monte Carlo samples each, and the extracted NOR cell at
+tt/27 C. The planted-fault and gate report is written to `build/tests/fault_report.md`; the unmet
+list ends the output.
 
 The sign-off steps one at a time: `make layout` draws the three cells, signs each off on its
 GDS read back into a fresh Magic (every earlier result removed first) and re-simulates the
@@ -47,13 +49,22 @@ printed at the end of every CI run) holds each figure not met and each deliverab
 Three attempts on the rows not met and the analysis behind them are in `docs/attempts.md`:
 
 - The current row allows 200 uA x 1.8 V / 100 MHz = 3.6 pJ per output bit for the whole bank,
-  and a bank of cells with mismatch-to-noise ratio MNR needs about 7.6 x MNR cells for 0.99 bit in
-  99 % of banks (`model/entropy.py nreq`). At the NOR latch's MNR of 15 to 18 that is more cells
-  (bank_size) and more current (bank_current) than the specification allows, and at N = 64 the
-  mean entropy over banks misses 0.99 bit at the coldest corner.
-- The sizing study (`docs/sensitivity.md`) finds the latches' MNR hardly moving with their sizes
-  and the StrongARM's falling to about 4 with long input and latch gates: the direction that can
-  close the rows, at a lower energy per evaluation and in two rows of devices.
+  and a bank of cells with mismatch-to-noise ratio MNR needs 7.5 to 7.9 x MNR cells for 0.99 bit in
+  99 % of banks (`build/venv/bin/python model/entropy.py nreq MNR`, a zero-mean Gaussian mismatch:
+  MNR 4 -> 30, 8 -> 62, 15 -> 118). The NOR latch's MNR is 14.5 to 17.6 at the three CI corners
+  (40 samples; `make datasheet`, docs/datasheet.md) and 11.5 to 15.6 over the nine corners of the
+  full run (500 samples; `make mc-full`, docs/characterization.md, committed in b6a3525). That is
+  more cells (bank_size: 90 to 144 by the spec's criterion in the full run, docs/entropy.md,
+  committed in 97622c1) and more current (bank_current: 284 to 328 uA at N = 64 at the CI corners,
+  docs/datasheet.md) than the specification allows. At N = 64 the mean entropy over banks misses
+  0.99 bit at all three CI corners (0.975 at tt/27, 0.987 at ss/125, 0.843 at ss/-40;
+  docs/datasheet.md) and at five of the nine corners of the full run, lowest at ff/-40 (0.969;
+  docs/entropy.md).
+- The sizing study (`docs/sensitivity.md`, made by `tclsh bench/sensitivity_study.tcl` before this
+  tree's first commit and not remade since; it judged tt/27 and ff/-40 C only, not each cell's worst
+  corner, see its correction) finds the latches' MNR hardly moving with their sizes and the
+  StrongARM's falling to about 4 with long input and latch gates: the direction that can close the
+  rows, at a lower energy per evaluation and in two rows of devices.
 
 How the noise is modelled (bench/noise.tcl): one Gaussian current source per device, its density
 from `.noise` of that device at its bias along the release of the mismatch-free cell (every 10 ps),
@@ -81,7 +92,7 @@ study (`docs/sensitivity.md`).
 | `bank/` | the bank: netlist generator (`bank.tcl`), floorplan and router (`bank_plan.tcl`), Magic drawing (`bank_draw.tcl`, `bank_layout.tcl`), build and sign-off on its GDS (`bank_build.tcl`) |
 | `checks/` | spec check, unmet list, consistency of the benches' conditions with the spec, LVS (netgen and port order), layout structure checks, and the planted faults' application (`faults.tcl`: always on copies in `build/faults`) |
 | `views/` | hand-over views: LEF of each cell and of the bank, behavioural Verilog of the bank |
-| `tests/` | `run.tcl` runs `test_*.tcl`; `cases/` holds inputs the project writes itself (bad specs, planted figures and decks, and in `cases/faults/` the planted layout and port faults: Tcl patches, each applied to a copy of the source tree whose own flow then runs) |
+| `tests/` | `run.tcl` runs `test_*.tcl`; `misses.tcl` lists the failing tests that cannot be fixed now (printed in the unmet list); `cases/` holds inputs the project writes itself (bad specs, eased specs, planted result files and decks, the runner's fixtures, and in `cases/faults/` the planted faults: Tcl patches, each applied to a copy of the source tree whose own flow or bench then runs) |
 | `docs/` | the unmet list, attempts on rows not met, hand analysis, datasheet, characterization, entropy, sizing study (`sensitivity.md`), plots and layout pictures |
 | `build/` | everything generated (git-ignored) |
 

@@ -2,43 +2,72 @@
 
 The specification's limits stay as they are. A row that analysis and three recorded attempts show
 out of reach stays in the unmet list (docs/unmet.md) with its best figure. This file records the
-attempts on the rows the NOR bank misses: bank_current, entropy and bank_size.
+attempts on the rows the NOR bank misses: bank_current, entropy and bank_size. Each figure names
+the command that made it; the sizing study's figures come from a run older than this tree (see
+attempts 2 and 3).
 
 ## The analysis
 
 The current row allows 200 uA x 1.8 V / 100 MHz = 3.6 pJ per output bit for the whole bank. A
-bank of cells with mismatch-to-noise ratio MNR needs about N = 7.6 x MNR cells for 0.99 bit in
-99 % of banks (`model/entropy.py nreq`: MNR 4 -> 30, 8 -> 62, 15 -> 118), so each cell, with its
-share of clock, XOR tree and flop, may spend about 470 fJ / MNR per evaluation. The NOR latch at
-MNR 15 may spend about 31 fJ; it spends 41 to 56 fJ in the cell alone and about 40 fJ of clock
-and XOR tree per cell. The two rows pull against each other: fewer cells save current and lose
-entropy.
+bank of cells with mismatch-to-noise ratio MNR needs 7.5 to 7.9 x MNR cells for 0.99 bit in 99 % of
+banks under a zero-mean Gaussian mismatch (`build/venv/bin/python model/entropy.py nreq MNR`: MNR
+4 -> 30, 8 -> 62, 15 -> 118), so each cell, with its share of clock, XOR tree and flop, may spend
+about 455 to 480 fJ / MNR per evaluation. The NOR latch at MNR 15 may spend about 31 fJ (3.6 pJ
+over 118 cells). At the CI corners it spends 41.0 to 56.2 fJ in the cell alone and 36.0 to 42.0 fJ
+of clock, XOR tree and flops per cell (the supply-current table of docs/datasheet.md, `make
+datasheet`). The two rows pull against each other: fewer cells save current and lose entropy.
 
 ## Attempt 1: the noise model (bench/noise.tcl)
 
 The first bench held one noise source at the balanced operating point's density over the whole
 window and let its multi-cycle runs take 50 ps steps over 5 ps noise samples. Both overstated the
-noise (NOR at tt/27 C: sigma_n 280 fs, MNR 8.4). With one Gaussian current source per device, its
-density from `.noise` of that device at its bias along the release (every 10 ps), sigma_n is
-159 fs and the MNR 14.8: the honest figure is worse, and N grows with it. No tuning of the noise
-is allowed, so this attempt moved the figure the wrong way and closed no row.
+noise, and so understated the MNR. That bench is no longer in the tree and no report of its run
+was kept, so its figures are not given here. With one Gaussian current source per device, its
+density from `.noise` of that device at its bias along the release (every 10 ps), the NOR latch at
+tt/27 C has sigma_n 159 fs and MNR 14.8 (40 samples, docs/datasheet.md, `make datasheet`; the full
+run, docs/characterization.md from `make mc-full`, gives 166 fs and 13.4 with 500 samples). The
+honest figure is worse, and N grows with it. No tuning of the noise is allowed, so this attempt
+moved the figure the wrong way and closed no row.
 
 ## Attempt 2: sizing the latches (docs/sensitivity.md)
 
-A linear-response study (each device's threshold sensitivity and impulse sensitivity) over the
-NOR and NAND latches' sizes: the NOR's MNR moves only from 9.8 to 12.8 (longer gates lower the
-offset and the noise together), the NAND's stays above 20. At the best NOR sizing N for 0.99 bit
-in 99 % of banks is 88, over the 64 of the bank_size row, and N x energy is 5.3 pJ against 3.6 pJ.
+A linear-response study (each device's threshold sensitivity and impulse sensitivity;
+`tclsh bench/sensitivity_study.tcl`, in a run made before this tree's first commit, bb7bfe6, and
+not remade since) over the NOR latch's sizes, with the NAND latch at its spec sizes only. That run
+judged every variant at tt/27 and ff/-40 C. The NOR's MNR moves only from 12.6 (the spec's sizes)
+to 9.8 (l = 0.25 um) at tt/27 C, and from 12.8 to 11.3 at ff/-40 C: longer gates lower the offset
+and the noise together. The NAND's is 20.2 at tt/27 and 24.6 at ff/-40. At the best NOR sizing
+(l = 0.25 um), N for 0.99 bit in 99 % of banks is 88, from its ff/-40 MNR, over the 64 of the
+bank_size row, and N x energy is 5.3 pJ against 3.6 pJ.
+
+Corrected: ff/-40 C is not the NOR's worst corner. The full run (docs/characterization.md,
+`make mc-full`) gives the NOR's highest MNR at ss/-40, 15.6, against 13.8 at ff/-40. The study's N
+of 88 is therefore taken below the worst corner by MNR: a zero-mean Gaussian mismatch of MNR 13.8
+needs 108 cells and one of 15.6 needs 122 (`build/venv/bin/python model/entropy.py nreq`). The study
+did not run ss/-40, so the N of the longer NOR at its worst corner is not measured. The reasoning
+holds with the correct corner, and more firmly: at the worst corner N is larger still, so no NOR
+sizing studied comes near 64 cells. By the N required from the measured skews (docs/entropy.md,
+the same run) the spec's NOR needs the most cells at ff/-40 (144; 131 at ss/-40).
 
 ## Attempt 3: the StrongARM harvester with long devices (docs/sensitivity.md)
 
 The clocked comparator separates offset (input and latch pair area) from noise (integration
-capacitance): long input and latch gates bring its predicted MNR from 21 down to 3.8 and N to 32.
-That bank of 32 draws 206 uA in the schematic (73 fJ per cell and evaluation, 43 fJ of clock, XOR
-tree and flops per cell), before the wiring that raised the NOR bank's current 1.77 times once
-laid out; and its 1 um latch gates need a new floorplan (the present StrongARM layout is
-47.2 um^2 against the 40 um^2 row). This is the direction that can close the rows: a StrongARM
-sized for low MNR at lower energy per evaluation, in two rows of devices.
+capacitance). In the same sizing-study run, long input and latch gates bring its predicted MNR
+from 21.4 to 3.8 at tt/27 C (24.7 to 4.3 at ff/-40), and N to 32, from the ff/-40 MNR. That bank of
+32 draws 206 uA in the schematic (73 fJ per cell and evaluation, 43 fJ of clock, XOR tree and flops
+per cell; the study's bank bench, docs/sensitivity.md), before the wiring: the NOR bank of 64 draws
+1.77 times its schematic current once laid out and extracted (575.5 uA against 325.5 uA at
+tt/27 C, docs/datasheet.md, `make datasheet`). Its 1 um latch gates need a new floorplan (the
+present StrongARM layout is 47.24 um^2 against the 40 um^2 row, docs/datasheet.md, from the GDS of
+`make layout`).
+
+Corrected: ff/-40 C is not the StrongARM's worst corner either. The full run puts the spec-sized
+StrongARM's highest MNR at tt/-40, 27.9 (27.8 at ss/-40), against 25.9 at ff/-40
+(docs/characterization.md). The N of 32 is taken below the worst corner; the long-gate variant was
+not run at tt/-40, so its N there is not measured, and a bank of 32 may fall short of 0.99 bit
+there. This is still the direction that can close the rows: a StrongARM sized for low MNR at lower
+energy per evaluation, in two rows of devices. A new run of the study, which now judges the three
+-40 C corners, gives its N at its worst corner.
 
 ## Where this leaves the rows
 

@@ -16,6 +16,8 @@ specification's and stay as they are; the figures behind each row not met are in
 ## The three topologies
 
 Cell figures at tt/27 C; N needed by the spec's criterion (yield99) at its worst CI corner; bank figures at N = 64.
+An N shown as "> 160" is not reached within the largest N the entropy model searched (N = 160, model/entropy.py --nmax);
+the model says nothing of how far beyond it the N lies.
 
 | figure | NOR SR latch | NAND SR latch | StrongARM latch harvester |
 |---|---|---|---|
@@ -29,8 +31,8 @@ Cell figures at tt/27 C; N needed by the spec's criterion (yield99) at its worst
 | MNR, worst CI corner | 17.6 | 24.1 | 27.3 |
 | N for 0.99 bit, closed form | 49 | 80 | 91 |
 | N for 0.99 bit, recomputed mean (resampled / Gaussian) | 81 / 70 | 58 / 114 | 102 / 131 |
-| N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 200 | > 200 / > 200 |
-| N needed (yield99), worst CI corner | > 200 (ss/-40) | > 200 (tt/27) | > 200 (tt/27) |
+| N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 160 | > 160 / > 160 |
+| N needed (yield99), worst CI corner | > 160 (ss/-40) | > 160 (tt/27) | > 160 (tt/27) |
 | energy per evaluation, one cell, schematic (fJ) | 50.5 | 49.6 | 72.3 |
 | energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 105.3 |
 | bank supply current at N = 64, schematic (uA) | 325 | 322 | 409 |
@@ -47,7 +49,7 @@ StrongARM time figures are its input offset and noise converted with dv t_edge /
 Ranked by the N each needs for 0.99 bit by the spec's criterion at its worst CI corner (the bank's current,
 area and energy per bit all grow with N), then, where N lies beyond the model's range for both, by the MNR at the
 worst CI corner (N grows with it), then by energy per output bit at N = 64:
-nor (N > 200 (ss/-40), worst MNR 17.6, 5.86 pJ/bit); nand (N > 200 (tt/27), worst MNR 24.1, 5.8 pJ/bit); sa (N > 200 (tt/27), worst MNR 27.3, 7.36 pJ/bit).
+nor (N > 160 (ss/-40), worst MNR 17.6, 5.86 pJ/bit); nand (N > 160 (tt/27), worst MNR 24.1, 5.8 pJ/bit); sa (N > 160 (tt/27), worst MNR 27.3, 7.36 pJ/bit).
 These figures pick **NOR SR latch**; the spec's bank topology is **NOR SR latch** (agrees).
 The CI form draws 40 Monte Carlo samples a corner, so its N beyond about 100 is loose; docs/entropy.md holds
 the full run (500 samples, all nine corners, `make mc-full`) with its N needed per cell and corner.
@@ -59,23 +61,23 @@ and the energy move with the device sizes, and what the bank of its best variant
 ```
 row             view  corner   limit            as stated                measured       margin         result note
 bank_current    sch   tt/27    <= 200 uA        200 uA                   325.5 uA       -125.5 uA      FAIL   N = 64
-entropy         sch   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9751 bit     -0.01485 bit   FAIL   N = 64; 1st-percentile bank 0.5802, 73.8 % of banks >= limit
+entropy         sch   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9751 bit     -0.01485 bit   FAIL   N = 64; resampled mean; 1st-percentile bank 0.5802, 73.8 % of banks >= limit
 skew_mean       sch   tt/27    |x|<= 0.57 Sigma (added row)              0.09653 Sigma  0.4735 Sigma   PASS   mean 0.227 ps, Sigma 2.353 ps, 40 samples
-skew_extracted  ext   tt/27    |x|<= 0.81 Sigma (added row)              0.0747 Sigma   0.7353 Sigma   PASS   extracted cell balance 0.176 ps (schematic 0.000 ps)
+skew_extracted  ext   tt/27    |x|<= 0.81 Sigma (added row)              0.0747 Sigma   0.7353 Sigma   PASS   extracted cell balance 0.176 ps (schematic 0.0 ps)
 skew_extracted  array tt/27    |x|<= 0.81 Sigma (added row)              0.1311 Sigma   0.6789 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.309 ps
 bank_current    sch   ss/125   <= 200 uA        200 uA                   328 uA         -128 uA        FAIL   N = 64
-entropy         sch   ss/125   >= 0.99 bit      0.99 bit at every corner 0.987 bit      -0.00297 bit   FAIL   N = 64; 1st-percentile bank 0.7229, 85.6 % of banks >= limit
+entropy         sch   ss/125   >= 0.99 bit      0.99 bit at every corner 0.987 bit      -0.00297 bit   FAIL   N = 64; gaussian mean; 1st-percentile bank 0.7229, 85.6 % of banks >= limit
 skew_mean       sch   ss/125   |x|<= 0.57 Sigma (added row)              0.09686 Sigma  0.4731 Sigma   PASS   mean 0.242 ps, Sigma 2.501 ps, 40 samples
-skew_extracted  ext   ss/125   |x|<= 0.81 Sigma (added row)              0.0703 Sigma   0.7397 Sigma   PASS   extracted cell balance 0.176 ps (schematic 0.000 ps)
+skew_extracted  ext   ss/125   |x|<= 0.81 Sigma (added row)              0.0703 Sigma   0.7397 Sigma   PASS   extracted cell balance 0.176 ps (schematic 0.0 ps)
 skew_extracted  array ss/125   |x|<= 0.81 Sigma (added row)              0.1265 Sigma   0.6835 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.316 ps
 bank_current    sch   ss/-40   <= 200 uA        200 uA                   284.1 uA       -84.12 uA      FAIL   N = 64
-entropy         sch   ss/-40   >= 0.99 bit      0.99 bit at every corner 0.8434 bit     -0.1466 bit    FAIL   N = 64; 1st-percentile bank 0.0629, 47.1 % of banks >= limit
+entropy         sch   ss/-40   >= 0.99 bit      0.99 bit at every corner 0.8434 bit     -0.1466 bit    FAIL   N = 64; resampled mean; 1st-percentile bank 0.0629, 47.1 % of banks >= limit
 skew_mean       sch   ss/-40   |x|<= 0.57 Sigma (added row)              0.0889 Sigma   0.4811 Sigma   PASS   mean 0.234 ps, Sigma 2.632 ps, 40 samples
-skew_extracted  ext   ss/-40   |x|<= 0.81 Sigma (added row)              0.08163 Sigma  0.7284 Sigma   PASS   extracted cell balance 0.215 ps (schematic 0.000 ps)
+skew_extracted  ext   ss/-40   |x|<= 0.81 Sigma (added row)              0.08163 Sigma  0.7284 Sigma   PASS   extracted cell balance 0.215 ps (schematic 0.0 ps)
 skew_extracted  array ss/-40   |x|<= 0.81 Sigma (added row)              0.03414 Sigma  0.7759 Sigma   PASS   worst of cells 0,32,63 in the bank: cell 0, 0.090 ps
 bank_current    ext   tt/27    <= 200 uA        200 uA                   575.5 uA       -375.5 uA      FAIL   N = 64, the bank laid out and extracted (R+C)
-entropy         ext   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9919 bit     0.0019 bit     PASS   N = 64, the extracted cell; 1st-percentile bank 0.8119, 90.0 % of banks >= limit
-bank_size       sch   ss/-40   <= 64 cells      64 cells                 > nmax         -              FAIL   required by bank.criterion yield99; spec N = 64
+entropy         ext   tt/27    >= 0.99 bit      0.99 bit at every corner 0.9919 bit     0.0019 bit     PASS   N = 64; the extracted cell; gaussian mean; 1st-percentile bank 0.8119, 90.0 % of banks >= limit
+bank_size       sch   ss/-40   <= 64 cells      64 cells                 > 160 cells    -              FAIL   required by bank.criterion yield99; spec N = 64
 leakage         sch   tt/27    <= 50 nA         50 nA at tt/27 C         46.32 nA       3.683 nA       PASS   clock stopped; 1.19 uA with the clock running
 leakage         ext   tt/27    <= 50 nA         50 nA at tt/27 C         47.25 nA       2.754 nA       PASS   clock stopped; 2.12 uA with the clock running
 startup         sch   tt/27    <= 4 cycles      4 clock cycles           1 cycles       3 cycles       PASS   worst corner
@@ -117,7 +119,7 @@ bank at two sizes. N at the limit: the largest N with a + b N at or under the li
 |---|---|---|---|---|---|---|---|---|---|
 | tt/27 | 176.3 / 49.6 | 72.0 / 20.3 | 77.2 / 21.7 | 325.5 | N = 8: 46.7 uA | 6.9 | 4.98 | 38 | 135 |
 | ss/125 | 200.0 / 56.2 | 72.2 / 20.3 | 55.8 / 15.7 | 328.0 | N = 8: 52.7 uA | 13.4 | 4.92 | 37 | 114 |
-| ss/-40 | 145.9 / 41.0 | 68.8 / 19.3 | 69.5 / 19.5 | 284.1 | N = 8: 43.4 uA | 9.0 | 4.30 | 44 | > 200 |
+| ss/-40 | 145.9 / 41.0 | 68.8 / 19.3 | 69.5 / 19.5 | 284.1 | N = 8: 43.4 uA | 9.0 | 4.30 | 44 | > 160 |
 
 Laid out and extracted, the bank at N = 64 takes 575.5 uA at tt/27 C, 1.77 times its schematic figure: the wiring
 and the cells' own parasitics, which the schematic leaves out, lower the N at the limit further.
@@ -133,7 +135,7 @@ the bank of its best variant still draws.
 |---|---|---|---|---|---|---|
 | tt/27 | 14.8 | 135 | 0.97515 | 0.5802 | 73.8 % | 0.8725 |
 | ss/125 | 14.5 | 114 | 0.98703 | 0.7229 | 85.6 % | 0.9586 |
-| ss/-40 | 17.6 | > 200 | 0.84336 | 0.0629 | 47.1 % | 0.7260 |
+| ss/-40 | 17.6 | > 160 | 0.84336 | 0.0629 | 47.1 % | 0.7260 |
 
 ## The bank laid out
 
