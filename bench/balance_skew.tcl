@@ -33,7 +33,7 @@ namespace eval bal {}
 # +-12 ps: a balance point outside it stops the run, it is never clipped).
 proc bal::defaults {S cell} {
     set kind [dict get $S cells $cell kind]
-    set d [dict create t0 0.1e-9 tjudge 0.8e-9 cload [ng::hd_pin_cap xor2_1 A] loads {} maxstep 2e-12 \
+    set d [dict create t0 0.1e-9 tjudge [spec::value $S cells $cell judge] cload [ng::hd_pin_cap xor2_1 A] loads {} maxstep 2e-12 \
                count 1 mismatch 0 seed 1 corner tt temp 27 res_t 10e-15 period 0 width 0]
     if {$kind eq "latch"} {
         dict set d bracket 16e-12

@@ -113,6 +113,7 @@ proc ds::write {S form out} {
             n_yield [expr {$e ne "" ? "[nstr [dict get $e N_yield99]] / [nstr [dict get $e N_yield99_gauss]]" : "-"}] \
             n_worst [expr {$worst eq "" ? "-" : "[nstr $worst] ([join $wct /])"}] \
             e_cell [f %.1f [lindex [get $nom $c energy_fJ] 0]] e_cell_x [f %.1f [lindex [get $nomx $c energy_fJ] 0]] \
+            e_pin [f %.1f [lindex [get $nom $c pin_fJ] 0]] e_pin_x [f %.1f [lindex [get $nomx $c pin_fJ] 0]] \
             ebit [f %.2f [expr {[get $b energy_per_bit] ne "" ? [get $b energy_per_bit] * 1e12 : ""}]] \
             ibank [f %.0f [expr {[get $b i_avg] ne "" ? [get $b i_avg] * 1e6 : ""}]] \
             area [f %.2f [get $lay area]] \
@@ -127,7 +128,9 @@ proc ds::write {S form out} {
         mnr_w "MNR, worst CI corner" \
         n_closed "N for 0.99 bit, closed form" n_mean "N for 0.99 bit, recomputed mean (resampled / Gaussian)" \
         n_yield "N for 99 % of banks at 0.99 bit (resampled / Gaussian)" n_worst "N needed ($crit), worst CI corner" \
-        e_cell "energy per evaluation, one cell, schematic (fJ)" e_cell_x "energy per evaluation, one cell, extracted (fJ)" \
+        e_cell "supply energy per evaluation, one cell, schematic (fJ)" e_cell_x "supply energy per evaluation, one cell, extracted (fJ)" \
+        e_pin "energy of the input pins' drivers per evaluation, schematic (fJ; the clock pin, or S and R)" \
+        e_pin_x "energy of the input pins' drivers per evaluation, extracted (fJ)" \
         ibank "bank supply current at N = $N, schematic (uA)" ebit "energy per output bit at N = $N, schematic (pJ)" \
         area "cell area (um^2)" leak "bank leakage at N = $N, enable low, clock stopped (nA)" \
         start "first valid bit after enable (cycles)" xskew "extracted cell, mismatch-free balance skew (fs)"] {

@@ -25,10 +25,10 @@ namespace eval nskew {
     # one evaluation cycle as in the bank: the spec's clock period, half of it
     # evaluating and half at rest (a shorter rest leaves the StrongARM's nodes
     # partly precharged and the next decision follows the last one). Each
-    # release is judged tjudge later (every copy must have resolved: checked);
-    # the noise runs from `lead` before release to the judging instant, and the
-    # time steps are bounded by the noise samples inside that window only.
-    variable tjudge 0.8e-9
+    # release is judged the cell's judging instant later (the spec's
+    # cells.<cell>.judge; every copy must have resolved: checked); the noise
+    # runs from `lead` before release to the judging instant, and the time
+    # steps are bounded by the noise samples inside that window only.
     variable lead 100e-12
     # copies per deck of a stage, and decks run at once
     variable chunk 60
@@ -38,8 +38,11 @@ namespace eval nskew {
 # Deck: one copy per entry of `knobs`, each released once at t0 from rest with
 # its own noise record. RESULT out (Q above QN at the judging instant, per
 # copy) and undec (|Q - QN| under 1 uV there).
+# The judging instant after release of a cell's benches (spec cells.<cell>.judge).
+proc nskew::tjudge {S cell} { spec::value $S cells $cell judge }
+
 proc nskew::once_deck {S cell dir name knobs prof seed corner temp} {
-    variable tjudge
+    set tjudge [tjudge $S $cell]
     set n [llength $knobs]
     set o [dict merge [bal::defaults $S $cell] [dict create count $n corner $corner temp $temp tjudge $tjudge maxstep $::noise::ts]]
     set ctl [list ".control" "set num_threads=1" [bal::init_lines $n kv out ok und vq vqn]]
@@ -82,7 +85,8 @@ proc nskew::evaluate {S cell dir name knobs reps prof seed corner temp} {
 # Deck: copies at `knobs`, each with its own noise record (prof: the density
 # profile, noise::profile); reps cycles.
 proc nskew::deck {S cell dir name knobs prof reps seed corner temp} {
-    variable tjudge; variable lead
+    variable lead
+    set tjudge [tjudge $S $cell]
     set n [llength $knobs]
     set period [expr {1.0 / [spec::value $S clock freq]}]
     if {$period < $tjudge + $lead + 2 * $::noise::ts} {
@@ -120,7 +124,8 @@ proc nskew::deck {S cell dir name knobs prof reps seed corner temp} {
 # Measure sigma_n. Returns a dict: sigma_n, lo, hi (knob units), the same in
 # time (sigma_n_t ...), mu, the noise source, and the data file of the last stage.
 proc nskew::measure {S cell corner temp {tag ""} {seed 1}} {
-    variable points; variable stages; variable lead; variable tjudge
+    variable points; variable stages; variable lead
+    set tjudge [tjudge $S $cell]
     set nz [noise::measure $S $cell balanced $corner $temp $tag]
     set dir [ng::build_dir noise_skew {*}[expr {$tag eq "" ? {} : [list $tag]}] ${corner}_$temp]
     # centre the first grid on the noiseless balance point of the cell

@@ -21,8 +21,8 @@
 # measure, device by device: docs/sensitivity.md uses it to size the cells, and
 # the tests hold the measurements to it.
 #
-#   tclsh bench/sensitivity.tcl -cell sa ?-corner tt? ?-temp 27? ?-tjudge 0.8e-9?
-#   (-tjudge: the judging instant after the release, for cells slower than the benches' default)
+#   tclsh bench/sensitivity.tcl -cell sa ?-corner tt? ?-temp 27?
+#   (the judging instant after the release is the cell's, spec cells.<cell>.judge)
 
 source [file join [file dirname [info script]] noise_skew.tcl]
 
@@ -233,13 +233,12 @@ proc sens::summary {S r} {
 
 if {[info exists argv0] && [file tail $argv0] eq "sensitivity.tcl"} {
     set S [spec::load]
-    set o [ng::options [dict create cell nor corner tt temp 27 tjudge $nskew::tjudge] $argv]
+    set o [ng::options [dict create cell nor corner tt temp 27] $argv]
     set cell [dict get $o cell]; set corner [dict get $o corner]; set temp [dict get $o temp]
     if {![dict exists $S cells $cell]} { ng::die "no cell '$cell' in the spec" }
-    set nskew::tjudge [dict get $o tjudge]
     set dir [ng::build_dir sensitivity ${cell}_${corner}_$temp]
-    set d0 [bal::search_deck $S $cell $dir centre corner $corner temp $temp tjudge $nskew::tjudge]
+    set d0 [bal::search_deck $S $cell $dir centre corner $corner temp $temp]
     set b0 [dict get [lindex [bal::balance_points $S $cell [ng::run $d0 {lo hi lo_out hi_out unres undec}]] 0] knob]
-    set prof [noise::profile $S $cell $corner $temp $b0 $nskew::lead $nskew::tjudge "" [ng::ncpu]]
+    set prof [noise::profile $S $cell $corner $temp $b0 $nskew::lead [nskew::tjudge $S $cell] "" [ng::ncpu]]
     puts [sens::summary $S [sens::run $S $cell $corner $temp $prof]]
 }

@@ -26,18 +26,24 @@
 source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval study {
-    # name cell {size value ...} tjudge: the variants (sizes over the spec's)
-    # and the judging instant of their benches (the long-gate StrongARMs
-    # resolve more slowly)
+    # name cell {size value ...} judge: the variants (sizes over the spec's)
+    # and the judging instant of their benches, written into each variant's
+    # copy of the spec (the long-gate StrongARMs resolve more slowly)
     variable variants {
         nor_spec     nor  {}                                                    0.8e-9
         nor_long     nor  {l 0.25}                                              0.8e-9
         nand_spec    nand {}                                                    0.8e-9
-        sa_spec      sa   {}                                                    0.8e-9
+        sa_spec      sa   {}                                                    2e-9
+        sa_old       sa   {wt 1.68 win 0.84 wn 0.84 wp 0.84 wpre 0.84 bwn 0.84 bwp 0.84 lin 0.15 ln 0.15} 0.8e-9
         sa_small     sa   {wt 0.84 win 0.5 lin 0.5 wn 0.5 ln 0.5 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
         sa_mid       sa   {wt 0.84 win 0.5 lin 0.5 wn 0.7 ln 0.7 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
         sa_long      sa   {wt 1.0  win 0.5 lin 0.5 wn 0.5 ln 1.0 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
         sa_big_input sa   {wt 0.84 win 1.0 lin 1.0 wn 1.0 ln 0.5 wp 0.42 lp 0.15 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
+        sa_ln15      sa   {wt 0.84 win 0.42 lin 0.5 wn 0.42 ln 1.5 wp 0.42 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
+        sa_lin1      sa   {wt 0.84 win 0.42 lin 1.0 wn 0.42 ln 1.0 wp 0.42 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
+        sa_lin015    sa   {wt 0.84 win 0.42 lin 0.15 wn 0.42 ln 1.0 wp 0.42 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
+        sa_lp03      sa   {wt 0.84 win 0.42 lin 0.5 wn 0.42 ln 1.0 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
+        sa_wn084     sa   {wt 0.84 win 0.42 lin 0.5 wn 0.84 ln 1.0 wp 0.42 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
     }
     variable corners {{tt 27} {tt -40} {ss -40} {ff -40}}
 }
@@ -45,9 +51,10 @@ namespace eval study {
 proc study::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # A copy of the spec with one cell's sizes changed, in its own build tree.
-proc study::setup {S name cell sizes} {
+proc study::setup {S name cell sizes tj} {
     set root [ng::build_dir study $name]
     set d [dict remove $S _file]
+    dict set d cells $cell judge value $tj
     foreach {k v} $sizes {
         if {![dict exists $d cells $cell sizes $k]} { ng::die "variant $name: no size '$k' in cell $cell" }
         dict set d cells $cell sizes $k value $v
@@ -79,7 +86,12 @@ proc study::rows {vs} {
     foreach {name cell sizes tj} $vs {
         set root [ng::build_dir study $name]
         set nom [file join $root results nominal.tcl]
-        set e [expr {[file readable $nom] ? [lindex [dict get [slurp $nom] $cell energy_fJ] 0] : ""}]
+        # energy per evaluation: the cell's supply and its input pins' drivers
+        set e ""
+        if {[file readable $nom]} {
+            set nd [dict get [slurp $nom] $cell]
+            set e [format %.1f [expr {[lindex [dict get $nd energy_fJ] 0] + [lindex [dict get $nd pin_fJ] 0]}]]
+        }
         set worst 0
         set wct ""
         set per {}
@@ -130,6 +142,55 @@ proc study::full_run_corners {S rows} {
     return $L
 }
 
+# The StrongARM's device roles: the devices of each.
+variable study::sa_roles {
+    tail      {XT}
+    input     {XIA XIB}
+    "latch N" {XNA XNB}
+    "latch P" {XPA XPB}
+    precharge {XRXA XRXB XRPA XRPB}
+    buffers   {XPQ XNQ XPQN XNQN}
+}
+
+# Per StrongARM variant at tt/27 C: the offset and noise of each device role
+# (the root sum of squares of its devices' shares, mV at the inputs), energy
+# and the cell's area (its layout drawn at the variant's sizes, when the
+# study ran it): lines of the document.
+proc study::sa_roles {S rows} {
+    variable sa_roles
+    set L [list "" "## The StrongARM's offset and noise by device role (tt/27 C)" "" \
+        "Each role's share of the offset (Sigma) and of the noise (sigma_n) at the inputs, in mV: the root sum of squares of" \
+        "its devices' shares (bench/sensitivity.tcl). Area: the KLayout box of the cell drawn at the variant's sizes" \
+        "(layout/layout.tcl in the variant's build tree); \"-\" where that drawing did not run or did not pass." "" \
+        "| variant | [join [lmap r [dict keys $sa_roles] { string cat "$r offset | $r noise" }] { | }] | Sigma | sigma_n | MNR | energy (fJ) | area (um^2) |" \
+        "|[string repeat "---|" [expr {2 * [dict size $sa_roles] + 6}]]"]
+    foreach row $rows {
+        lassign $row name cell sizes e per
+        if {$cell ne "sa"} continue
+        set r [lindex [lindex $per 0] 1]
+        if {$r eq ""} continue
+        set cols {}
+        dict for {role devs} $sa_roles {
+            set m 0.0; set n 0.0
+            foreach d $devs {
+                if {![dict exists $r devices $d]} continue
+                set m [expr {$m + [dict get $r devices $d mismatch] ** 2}]
+                set n [expr {$n + [dict get $r devices $d noise] ** 2}]
+            }
+            lappend cols [format %.1f [expr {sqrt($m) * 1e3}]] [format %.2f [expr {sqrt($n) * 1e3}]]
+        }
+        set lay [file join [ng::build_dir study $name] results layout sa.tcl]
+        set area "-"
+        if {[file readable $lay]} {
+            set ld [slurp $lay]
+            if {[dict exists $ld area] && [dict exists $ld complete] && [dict get $ld complete]} { set area [format %.2f [dict get $ld area]] }
+        }
+        lappend L [format "| %s | %s | %.1f | %.2f | %.2f | %s | %s |" $name [join $cols " | "] [expr {[dict get $r Sigma] * 1e3}] \
+            [expr {[dict get $r sigma_n] * 1e3}] [dict get $r mnr] [expr {$e eq "" ? "-" : $e}] $area]
+    }
+    return $L
+}
+
 # The document.
 proc study::report {S rows best} {
     variable corners
@@ -140,7 +201,8 @@ proc study::report {S rows best} {
         "release (the same densities that size the transient sources). The characterization holds its Monte Carlo and probit" \
         "figures to this prediction (a test). Worst corner: the study corner of the variant's highest MNR. N: the cells a" \
         "zero-mean Gaussian mismatch of that MNR needs for 0.99 bit in 99 % of banks (model/entropy.py nreq). Energy: supply" \
-        "energy per evaluation of the lone cell in the nominal clocked run at tt/27 C (both outputs loaded with an xor2_1 input)." "" \
+        "energy per evaluation of the lone cell in the nominal clocked run at tt/27 C (both outputs loaded with an xor2_1 input)," \
+        "with what the drivers of its input pins draw (the StrongARM's clock pin; the latches' S and R)." "" \
         "| variant | cell | sizes (um) | MNR [join [lmap ct $corners { join $ct / }] { | MNR }] | worst corner | N (99 % of banks) | energy per evaluation (fJ) | N x energy (pJ) |" \
         "|[string repeat "---|" [expr {7 + [llength $corners]}]]"]
     foreach row $rows {
@@ -152,6 +214,7 @@ proc study::report {S rows best} {
             [expr {$n eq "" || $n < 0 || $e eq "" ? "-" : [format %.2f [expr {$n * $e / 1000.0}]]}]]
     }
     lappend L {*}[full_run_corners $S $rows]
+    lappend L {*}[sa_roles $S $rows]
     lappend L "" "## Where each cell's mismatch and noise come from (tt/27 C)" "" \
         "Per device: its threshold spread, its share of Sigma and of sigma_n (time units; the StrongARM in mV at its inputs)." ""
     foreach row $rows {
@@ -227,14 +290,19 @@ if {[info exists argv0] && [file tail $argv0] eq "sensitivity_study.tcl"} {
         set tclsh [info nameofexecutable]
         set b [file join $spec::root bench]
         foreach {name cell sizes tj} $vs {
-            lassign [study::setup $S $name $cell $sizes] root f
+            lassign [study::setup $S $name $cell $sizes $tj] root f
             set penv "RASTAB_SPEC='$f' RASTAB_BUILD='$root' RASTAB_JOBS=1"
             foreach ct $study::corners {
-                lappend cmds "exec env $penv $tclsh [file join $b sensitivity.tcl] -cell $cell -corner [lindex $ct 0] -temp [lindex $ct 1] -tjudge $tj"
+                lappend cmds "exec env $penv $tclsh [file join $b sensitivity.tcl] -cell $cell -corner [lindex $ct 0] -temp [lindex $ct 1]"
                 lappend logs [file join $root sens_[join $ct _].log]
             }
             lappend cmds "exec env $penv $tclsh [file join $b nominal.tcl]"
             lappend logs [file join $root nominal.log]
+            # the StrongARM drawn at the variant's sizes, for its area
+            if {$cell eq "sa"} {
+                lappend cmds "exec env $penv $tclsh [file join $spec::root layout layout.tcl] sa"
+                lappend logs [file join $root layout.log]
+            }
         }
         puts "sizing study: [expr {[llength $vs] / 4}] variant(s), [llength $cmds] runs"
         foreach st [ng::run_jobs $cmds $logs 0 "sizing study"] log $logs {

@@ -87,7 +87,7 @@ proc xorc::deck {S cell dir name cycles noise_seed sig_knob prof} {
         [bal::init_lines $n undx {*}$cyc] [bal::apply_lines $S $cell $o] \
         "tran $::noise::ts [expr {$t0 + ($cycles - 1) * $period + $period / 2 - 0.3e-9 + 20e-12}] 0 $::xorc::maxstep"
     for {set k 0} {$k < $cycles} {incr k} {
-        set tj [expr {$t0 + $k * $period + $nskew::tjudge}]
+        set tj [expr {$t0 + $k * $period + [nskew::tjudge $S $cell]}]
         for {set i 0} {$i < $n} {incr i} {
             lappend ctl "meas tran mq find v(q$i) at=$tj" "meas tran mqn find v(qn$i) at=$tj" \
                 "let const.c$k\[$i\] = mq gt mqn" "let const.undx\[$i\] = undx\[$i\] + (abs(mq - mqn) lt 1e-6)"

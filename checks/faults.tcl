@@ -51,6 +51,7 @@ variable faults::expect {
     w_past            {drc PASS lvs {FAIL {property errors \(w circuit1: }}}
     w_inside          {drc PASS lvs PASS pex PASS}
     l_past            {drc PASS lvs {FAIL {property errors \(l circuit1: }}}
+    l_inside          {drc PASS lvs PASS pex PASS}
     tie_q_vgnd        {drc PASS lvs {FAIL {do not match}}}
     tie_inputs        {drc PASS lvs {FAIL {do not match}}}
     open_via          {drc PASS lvs {FAIL {do not match}}}

@@ -247,17 +247,18 @@ proc sc::measure {S form} {
     # before the first valid bit is not a start-up figure
     foreach view {sch ext} {
         set pairs {}
-        set early 0
+        set early ""
         foreach s $startup {
             lassign $s v ct b
             if {$v ne $view} continue
             lappend pairs [list $ct [num $b startup_cycles]]
-            if {[num $b valid_early] ni {0 ""}} { set early 1 }
+            if {$early eq "" && [num $b valid_early] ni {0 ""}} { set early $ct }
         }
         lassign [worst max cycles $pairs] wct w
-        if {$early} { set w "" }
+        # the line names the corner whose VALID rose early
+        if {$early ne ""} { set w ""; set wct $early }
         lappend out [list startup $view $wct $w \
-            [expr {$early ? "VALID rose before the first valid bit" : ($w eq "" ? "no bank result" : "worst corner")}]]
+            [expr {$early ne "" ? "VALID rose before the first valid bit" : ($w eq "" ? "no bank result" : "worst corner")}]]
     }
     # area
     lappend out [list cell_area lay {} [num $lay area] "KLayout box of the GDS of $top"]

@@ -82,6 +82,9 @@ models {
 # Device sizes in um. Each cell netlist refers to these as {<cell>_<key>}.
 # file: the cell's netlist; layout: its Magic Tcl drawing (a namespace named
 # after the cell's kind, with a proc draw; layout/build_cell.tcl calls it).
+# judge: the instant after release at which the benches read each outcome
+# (balance search, noise skew, XOR check); every copy must have resolved by
+# then, which the benches check.
 # Pin convention for every cell: the drive pins first, then Q QN VPWR VGND.
 #   latch: S R Q QN VPWR VGND   balance knob dt = t_release(S) - t_release(R)
 #   sa:    CLK INA INB Q QN VPWR VGND  balance knob dv = v(INA) - v(INB)
@@ -94,6 +97,7 @@ cells {
     subckt  rastab_nor_sr
     kind    latch
     rest    1
+    judge   {value 0.8e-9 unit s}
     sizes {
       wn  {value 0.65 unit um}
       wp  {value 1.30 unit um}
@@ -109,6 +113,7 @@ cells {
     subckt  rastab_nand_sr
     kind    latch
     rest    0
+    judge   {value 0.8e-9 unit s}
     # CI characterizes the rival cells at tt/27 C only; make mc-full at every corner
     ci_corners {{tt 27}}
     sizes {
@@ -126,24 +131,25 @@ cells {
     subckt  rastab_sa
     kind    sa
     rest    0
+    judge   {value 2e-9 unit s}
     ci_corners {{tt 27}}
-    # One width per row (0.84 um) so that neighbouring devices share their
-    # diffusions in the layout; the tail is drawn as two halves of wt/2. A gate
-    # length per role (lt tail, lin input pair, ln latch NMOS, lp latch PMOS,
-    # lpre precharge, lb buffers); the layout (cells/strongarm/layout.tcl) draws one
-    # length for all of them, so they are equal here (docs/sensitivity.md
-    # studies unequal ones).
+    # A gate length per role (lt tail, lin input pair, ln latch NMOS, lp latch
+    # PMOS, lpre precharge, lb buffers), each drawn as given: the layout
+    # (cells/strongarm/layout.tcl) places its gate columns from the lengths.
+    # Long input and latch NMOS gates, as the sizing study (docs/sensitivity.md)
+    # points to; one width (0.42 um) for every device so that neighbours in a
+    # row share their diffusions (the tail is drawn as two halves of wt/2).
     sizes {
-      wt   {value 1.68 unit um}
-      win  {value 0.84 unit um}
-      wn   {value 0.84 unit um}
-      wp   {value 0.84 unit um}
-      wpre {value 0.84 unit um}
-      bwn  {value 0.84 unit um}
-      bwp  {value 0.84 unit um}
+      wt   {value 0.84 unit um}
+      win  {value 0.42 unit um}
+      wn   {value 0.42 unit um}
+      wp   {value 0.42 unit um}
+      wpre {value 0.42 unit um}
+      bwn  {value 0.42 unit um}
+      bwp  {value 0.42 unit um}
       lt   {value 0.15 unit um}
-      lin  {value 0.15 unit um}
-      ln   {value 0.15 unit um}
+      lin  {value 0.50 unit um}
+      ln   {value 1.00 unit um}
       lp   {value 0.15 unit um}
       lpre {value 0.15 unit um}
       lb   {value 0.15 unit um}

@@ -135,7 +135,13 @@ proc spec::validate {file d} {
     set cells [need $file $d cells]
     if {[dict size $cells] == 0} { die $file cells "no cell" }
     dict for {name c} $cells {
-        foreach k {title file layout subckt kind rest sizes} { need $file $d cells $name $k }
+        foreach k {title file layout subckt kind rest judge sizes} { need $file $d cells $name $k }
+        # the judging instant after release: within the evaluation half period
+        set j [figure $file $d cells $name judge]
+        if {[dict get $c judge unit] ne "s"} { die $file cells.$name.judge "the judging instant must be in s" }
+        if {$j <= 0 || $j >= 0.5 / [value $d clock freq]} {
+            die $file cells.$name.judge "judging instant $j s not inside the evaluation half period"
+        }
         if {[dict get $c kind] ni $kinds} { die $file cells.$name.kind "kind must be one of $kinds" }
         if {[dict get $c rest] ni {0 1}} { die $file cells.$name.rest "rest level must be 0 or 1" }
         if {![file readable [file join $root [dict get $c file]]]} {

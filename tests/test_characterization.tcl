@@ -85,7 +85,7 @@ test static_noise_check_catches_wrong_sizing {
 
 # --- noisy runs: reproducible, uncorrelated cycles ----------------------------
 # the StrongARM at its balance point (0: the mismatch-free cell is symmetric)
-set profb [noise::profile $S sa tt 27 0 $nskew::lead $nskew::tjudge tests]
+set profb [noise::profile $S sa tt 27 0 $nskew::lead [nskew::tjudge $S sa] tests]
 set d1 [nskew::deck $S sa $dir lag_a [lrepeat 6 0] $profb 24 5 tt 27]
 set d2 [nskew::deck $S sa $dir lag_b [lrepeat 6 0] $profb 24 5 tt 27]
 lassign [ng::run_many [list $d1 $d2] {ones undec} 0 "noisy decks"] ra rb
@@ -104,11 +104,9 @@ test correlation_check_catches_short_rest {
     # leaves the StrongARM partly precharged
     set F $S
     dict set F clock freq value 1.6e9
-    set keep $nskew::tjudge
-    set nskew::tjudge 0.4e-9
-    set proff [noise::profile $F sa tt 27 0 $nskew::lead $nskew::tjudge tests_fast]
+    dict set F cells sa judge value 0.4e-9
+    set proff [noise::profile $F sa tt 27 0 $nskew::lead [nskew::tjudge $F sa] tests_fast]
     set d [nskew::deck $F sa $dir lag_fast [lrepeat 6 0] $proff 24 5 tt 27]
-    set nskew::tjudge $keep
     set r [ng::run $d {ones undec}]
     set l [nskew::lag1 $r 24]
     puts [format "  sa at 1.6 GHz: lag-1 correlation %.3f" $l]

@@ -86,6 +86,13 @@ set runs {}
 foreach fault {short open cut_spacing_under cut_spacing_at w_past w_inside l_past tie_q_vgnd tie_inputs open_via} {
     foreach c $cells { lappend runs [list $fault $c] }
 }
+# the control of an L inside netgen's tolerance (1.005 um for 1.0), on the
+# StrongARM's latch NMOS only, the one gate length of any cell at 0.505 um or
+# more: the latches' L of 0.15 um and the StrongARM's other lengths (0.15 and
+# 0.5 um) have no 5 nm grid step inside 1 %, as its 0.42 um widths have none
+foreach c $cells {
+    if {[dict get $S cells $c kind] eq "sa"} { lappend runs [list l_inside $c] }
+}
 # on the bank's cell: the Q-side load (DRC and LVS pass, the extracted skew
 # fails the skew_extracted row, judged below); the structure gate's guard-ring
 # gap and stub on one output

@@ -130,6 +130,15 @@ proc latch::draw {S cell} {
     }
     # n-well, n-tap strip and VPWR rail; p-tap guard ring and VGND rail
     L::frame $rows
+    # what the planted faults (tests/cases/faults/) damage, on the b half: its
+    # output riser, the mcon of its node on level y2, its input pad on level y3;
+    # the W faults grow the PMOS run of both halves' pairs (contacts 0 to 0.88,
+    # 0.145 um of diffusion past the outer ones), the L fault the b half's
+    # feedback PMOS
     return [dict create width [expr {2 * $rx1}] height $ry1 xmin [expr {-$rx1}] ymin 0 xmax $rx1 ymax $ry1 yn $yn \
-        y1 $y1 y2 $y2 y3 $y3 yp $yp]
+        y1 $y1 y2 $y2 y3 $y3 yp $yp riser_x 1.88 mcon_x 0.66 in_x 0.66 \
+        wrun [dict create type p w $wp top [expr {$yp + $wp / 2.0}] x0 -1.025 x1 1.025 \
+            gates [list [list -0.66 $l] [list -0.22 $l] [list 0.22 $l] [list 0.66 $l]]] \
+        lgate [dict create type p x 0.22 l $l y0 [expr {$yp - $wp / 2.0 - 0.13}] y1 [expr {$yp + $wp / 2.0 + 0.13}]] \
+        gates [dict create nmos {fb 0.22 in 0.66 buf 1.66 dum 2.10} pmos {fb 0.22 in 0.66 buf 1.66 dum 2.10}]]
 }

@@ -12,7 +12,11 @@
 *   Q = INV(xa), QN = INV(xb)
 * Sizes come from spec/rastab.tcl as .param sa_<key>; each role has its own
 * gate length (lt tail, lin input pair, ln latch NMOS, lp latch PMOS, lpre
-* precharge, lb output buffers; a dummy takes the length of the devices beside it).
+* precharge, lb output buffers). The layout (cells/strongarm/layout.tcl) draws
+* a dummy device (gate tied off) beside each regenerating device where it ends
+* its diffusion run: the latch NMOS (sharing its drain xa/xb) and the latch
+* PMOS (sharing its source VPWR), each at that device's W and L; they are the
+* XD lines at the end. Every device here is one that is drawn.
 .subckt rastab_sa CLK INA INB Q QN VPWR VGND
 * the tail is drawn as two halves of W/2 in the layout (in parallel)
 XT   tail CLK  VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wt} L={sa_lt} ad={sa_wt*0.29} as={sa_wt*0.29} pd={2*sa_wt+0.58} ps={2*sa_wt+0.58}
@@ -33,14 +37,10 @@ XPQ  Q    xa   VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_bwp} L={sa_lb} ad={sa_bwp
 XNQ  Q    xa   VGND VGND sky130_fd_pr__nfet_01v8 W={sa_bwn} L={sa_lb} ad={sa_bwn*0.29} as={sa_bwn*0.29} pd={2*sa_bwn+0.58} ps={2*sa_bwn+0.58}
 XPQN QN   xb   VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_bwp} L={sa_lb} ad={sa_bwp*0.29} as={sa_bwp*0.29} pd={2*sa_bwp+0.58} ps={2*sa_bwp+0.58}
 XNQN QN   xb   VGND VGND sky130_fd_pr__nfet_01v8 W={sa_bwn} L={sa_lb} ad={sa_bwn*0.29} as={sa_bwn*0.29} pd={2*sa_bwn+0.58} ps={2*sa_bwn+0.58}
-* dummy devices of the layout (gates tied off): beside the latch NMOS on xa/xb,
-* beside the precharge PMOS on pa/pb, and at the row ends on the outputs
-XDNXA xa   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ln} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
-XDNXB xb   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ln} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
-XDPPA pa   VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wpre} L={sa_lpre} ad={sa_wpre*0.29} as={sa_wpre*0.29} pd={2*sa_wpre+0.58} ps={2*sa_wpre+0.58}
-XDPPB pb   VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wpre} L={sa_lpre} ad={sa_wpre*0.29} as={sa_wpre*0.29} pd={2*sa_wpre+0.58} ps={2*sa_wpre+0.58}
-XDNQ  Q    VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_bwn} L={sa_lb} ad={sa_bwn*0.29} as={sa_bwn*0.29} pd={2*sa_bwn+0.58} ps={2*sa_bwn+0.58}
-XDPQ  Q    VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_bwp} L={sa_lb} ad={sa_bwp*0.29} as={sa_bwp*0.29} pd={2*sa_bwp+0.58} ps={2*sa_bwp+0.58}
-XDNQN QN   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_bwn} L={sa_lb} ad={sa_bwn*0.29} as={sa_bwn*0.29} pd={2*sa_bwn+0.58} ps={2*sa_bwn+0.58}
-XDPQN QN   VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_bwp} L={sa_lb} ad={sa_bwp*0.29} as={sa_bwp*0.29} pd={2*sa_bwp+0.58} ps={2*sa_bwp+0.58}
+* dummy devices of the layout (gates tied off, always off): beside the latch
+* NMOS on xa/xb (far side VGND), beside the latch PMOS on VPWR
+XDNA xa   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ln} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
+XDNB xb   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ln} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
+XDPA VPWR VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wp} L={sa_lp} ad={sa_wp*0.29} as={sa_wp*0.29} pd={2*sa_wp+0.58} ps={2*sa_wp+0.58}
+XDPB VPWR VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wp} L={sa_lp} ad={sa_wp*0.29} as={sa_wp*0.29} pd={2*sa_wp+0.58} ps={2*sa_wp+0.58}
 .ends rastab_sa

@@ -67,7 +67,7 @@ set cases {
   startup_ext_over      {{bankx tt/27 startup_cycles {$L(startup) + 1}}}
                         {{startup ext tt/27 FAIL} {startup sch * PASS}}
   startup_valid_early   {{bank ss/125 valid_early 1}}
-                        {{startup sch * NONE}}
+                        {{startup sch ss/125 NONE}}
 
   area_just_over        {{lay - area {$L(cell_area) + 0.01}}}
                         {{cell_area lay * FAIL}}

@@ -1,13 +1,14 @@
 # DELIBERATE TEST BUG -- a planted fault for rastab's sign-off gates, never part of the product.
 # It opens a net: on a cell, the met1 output riser of the right half (Q in the
-# NOR latch, QN in the NAND latch and the StrongARM) cut between its NMOS and
-# PMOS drains; on the bank, the longest met3 track cut between two of its
+# NOR latch, QN in the NAND latch and the StrongARM; the drawing's geometry
+# gives its x, riser_x) cut between its NMOS and PMOS drains, just above the
+# level y2; on the bank, the longest met3 track cut between two of its
 # via2 stubs. DRC stays clean; LVS on the GDS read back must fail.
 # checks/faults.tcl appends it to a copy of the drawing script; a test runs the
 # copy's flow.
 
 proc fault::cell {S cell geo} {
-    set x [expr {[dict get $S cells $cell kind] eq "latch" ? 1.88 : 2.20}]
+    set x [dict get $geo riser_x]
     set y [dict get $geo y2]
     L::box [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 0.2}] [expr {$y + 0.3}]
     magic::erase metal1

@@ -1,13 +1,14 @@
 # DELIBERATE TEST BUG -- a planted fault for rastab's sign-off gates, never part of the product.
 # It shorts two nets with metal that reaches the GDS (cuts drawn at their full
-# size): on a cell, a met2 bar with a via1 at each end from the Q output riser
-# to the QN riser; on the bank, a met3 bridge between two neighbouring tracks
+# size): on a cell, a met2 bar on level y1 with a via1 at each end from the Q
+# output riser to the QN riser (at -riser_x and riser_x of the drawing's
+# geometry); on the bank, a met3 bridge between two neighbouring tracks
 # of different nets. DRC stays clean; LVS on the GDS read back must fail.
 # checks/faults.tcl appends it to a copy of the drawing script; a test runs the
 # copy's flow.
 
 proc fault::cell {S cell geo} {
-    set x [expr {[dict get $S cells $cell kind] eq "latch" ? 1.88 : 2.20}]
+    set x [dict get $geo riser_x]
     set y [dict get $geo y1]
     L::via1 $x $y
     L::via1 [expr {-$x}] $y

@@ -2,7 +2,8 @@
 # It redraws the PMOS of one diffusion run of the cell (resize_common.tcl) in
 # the layout only, the netlist unchanged, at W one 5 nm grid step past
 # netgen's 1 % tolerance (1.315 um for 1.30 um in the NOR latch, 0.85 for 0.84
-# in the others): LVS must fail with a property error, DRC stays clean. On the
+# in the NAND latch, 0.425 for 0.42 in the StrongARM): LVS must fail with a
+# property error, DRC stays clean. On the
 # bank, the bank's cell carries the damage. checks/faults.tcl appends it to a
 # copy of the drawing script; a test runs the copy's flow.
 

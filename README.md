@@ -65,6 +65,10 @@ Three attempts on the rows not met and the analysis behind them are in `docs/att
   corner, see its correction) finds the latches' MNR hardly moving with their sizes and the
   StrongARM's falling to about 4 with long input and latch gates: the direction that can close the
   rows, at a lower energy per evaluation and in two rows of devices.
+- The StrongARM is now drawn at those long gates (input pair 0.42/0.5 um, latch NMOS 0.42/1.0 um):
+  MNR 7.6 at tt/27 C in the CI form's Monte Carlo and probit (27.3 before), 77.5 fJ per evaluation
+  with its clock pin, 48.35 um^2 with its dummies (`make`; docs/attempts.md, attempt 4). The
+  datasheet's figures now pick it over the NOR latch; the bank is still the NOR's.
 
 How the noise is modelled (bench/noise.tcl): one Gaussian current source per device, its density
 from `.noise` of that device at its bias along the release of the mismatch-free cell (every 10 ps),

@@ -69,6 +69,40 @@ there. This is still the direction that can close the rows: a StrongARM sized fo
 energy per evaluation, in two rows of devices. A new run of the study, which now judges the three
 -40 C corners, gives its N at its worst corner.
 
+## Attempt 4: the StrongARM at the long-gate sizing (cells/strongarm, spec cells.sa)
+
+The StrongARM is now sized as the sizing study points: tail 0.84/0.15 um (two halves of 0.42),
+input pair 0.42/0.5, latch NMOS 0.42/1.0, latch PMOS, precharge and buffers 0.42/0.15, the inputs
+at VDD as in the bank, judged 2 ns after release (spec cells.sa.judge). Its layout draws each role
+at its own gate length, with a dummy of the latch NMOS's size beside each latch NMOS and one of
+the latch PMOS's size beside each latch PMOS.
+
+- Monte Carlo and probit (`make characterize`, CI form, 40 samples, tt/27 C): Sigma 4.207 ps,
+  sigma_n 554 fs, MNR 7.6 (4.5 to 13.4), against 27.3 at the earlier all-0.84/0.15 sizing. The
+  datasheet (`make datasheet`) now finds the StrongARM's N for 99 % of banks at 50 (resampled) and
+  59 (Gaussian) at tt/27 C, the only corner CI characterizes it at, and picks it over the NOR
+  latch; the bank is still the NOR's (issue 23 builds the winner's bank).
+- Linear response (bench/sensitivity.tcl on the same netlist, `tclsh bench/sensitivity.tcl -cell sa
+  -corner tt -temp -40`): MNR 5.04 at tt/-40 C (Sigma 3.864 ps, sigma_n 767 fs). The design target
+  of the StrongARM issue (MNR at most 4 at tt/27, at most 4.5 at the worst corner) is not met.
+  The Monte Carlo's Sigma is 25 % above the linear response's and its probit sigma_n 40 % below;
+  the 40-sample interval does not settle which.
+- Energy per evaluation with the clock pin's driver (`tclsh bench/nominal.tcl -corner C -temp T`,
+  knob +-10 ps equivalent): 77.5 fJ at tt/27 C (59.3 from the supply, 18.2 into the clock pin),
+  72.9 to 91.0 fJ over the nine corners, against the 70 fJ target; extracted 116 fJ at tt/27 C
+  (87.3 + 29.0, the nominal run of the R+C netlist in `make characterize`).
+- Resolution after release (same runs): 620 to 963 ps over the nine corners, 922 ps at ss/-40 C,
+  inside the 5 ns evaluation half period; 1193 ps extracted at tt/27 C.
+- Area (`make layout`, KLayout box of the GDS): 48.35 um^2 with the dummies, over the 40 um^2 row
+  (37.07 um^2 drawn without them). The 1.0 um latch NMOS and its 1.0 um dummy set the NMOS row's
+  length, 1.29 um more per side. An arrangement with the buffers moved into the upper row's ends
+  would come to about 41.9 um^2, and one dummy shared by xa and xb on the axis to about 40.0 um^2;
+  neither is drawn.
+- Extracted, mismatch-free balance skew (`make layout`): 1.090 ps at tt/27 C, 0.26 Sigma.
+
+Not done in this attempt: the sizing study's new variants (bench/sensitivity_study.tcl lists
+them), the full form at every corner, and the Monte Carlo and probit at the worst corner.
+
 ## Where this leaves the rows
 
 bank_current, entropy and bank_size stay in the unmet list with their best figures from each run.

@@ -21,26 +21,28 @@ the model says nothing of how far beyond it the N lies.
 
 | figure | NOR SR latch | NAND SR latch | StrongARM latch harvester |
 |---|---|---|---|
-| balance skew, Monte Carlo mean (ps) | 0.227 | -0.283 | -0.895 |
-| balance skew spread Sigma, schematic (ps) | 2.353 | 2.692 | 4.652 |
+| balance skew, Monte Carlo mean (ps) | 0.227 | -0.283 | 0.757 |
+| balance skew spread Sigma, schematic (ps) | 2.353 | 2.692 | 4.207 |
 | Sigma, extracted cell (ps) | 2.872 | - | - |
-| noise skew sigma_n, schematic (fs) | 159 | 112 | 170 |
+| noise skew sigma_n, schematic (fs) | 159 | 112 | 554 |
 | sigma_n, extracted cell (fs) | 223 | - | - |
-| MNR, schematic | 14.8 | 24.1 | 27.3 |
+| MNR, schematic | 14.8 | 24.1 | 7.6 |
 | MNR, extracted cell | 12.9 | - | - |
-| MNR, worst CI corner | 17.6 | 24.1 | 27.3 |
-| N for 0.99 bit, closed form | 49 | 80 | 91 |
-| N for 0.99 bit, recomputed mean (resampled / Gaussian) | 81 / 70 | 58 / 114 | 102 / 131 |
-| N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 160 | > 160 / > 160 |
-| N needed (yield99), worst CI corner | > 160 (ss/-40) | > 160 (tt/27) | > 160 (tt/27) |
-| energy per evaluation, one cell, schematic (fJ) | 50.5 | 49.6 | 72.3 |
-| energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 105.3 |
-| bank supply current at N = 64, schematic (uA) | 325 | 322 | 409 |
-| energy per output bit at N = 64, schematic (pJ) | 5.86 | 5.8 | 7.36 |
-| cell area (um^2) | 38.79 | 38.09 | 47.24 |
-| bank leakage at N = 64, enable low, clock stopped (nA) | 46.32 | 64.48 | 66.28 |
+| MNR, worst CI corner | 17.6 | 24.1 | 7.6 |
+| N for 0.99 bit, closed form | 49 | 80 | 25 |
+| N for 0.99 bit, recomputed mean (resampled / Gaussian) | 81 / 70 | 58 / 114 | 32 / 35 |
+| N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 160 | 50 / 59 |
+| N needed (yield99), worst CI corner | > 160 (ss/-40) | > 160 (tt/27) | 59 (tt/27) |
+| supply energy per evaluation, one cell, schematic (fJ) | 50.5 | 49.6 | 59.3 |
+| supply energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 87.3 |
+| energy of the input pins' drivers per evaluation, schematic (fJ; the clock pin, or S and R) | 14.9 | 15.1 | 18.2 |
+| energy of the input pins' drivers per evaluation, extracted (fJ) | 20.8 | 20.9 | 29.0 |
+| bank supply current at N = 64, schematic (uA) | 325 | 322 | 353 |
+| energy per output bit at N = 64, schematic (pJ) | 5.86 | 5.8 | 6.35 |
+| cell area (um^2) | 38.79 | 38.09 | 48.35 |
+| bank leakage at N = 64, enable low, clock stopped (nA) | 46.32 | 64.48 | 4.2 |
 | first valid bit after enable (cycles) | 1 | 1 | 1 |
-| extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 2310 |
+| extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 1090 |
 
 StrongARM time figures are its input offset and noise converted with dv t_edge / VDD (docs/hand_analysis.md).
 
@@ -49,8 +51,8 @@ StrongARM time figures are its input offset and noise converted with dv t_edge /
 Ranked by the N each needs for 0.99 bit by the spec's criterion at its worst CI corner (the bank's current,
 area and energy per bit all grow with N), then, where N lies beyond the model's range for both, by the MNR at the
 worst CI corner (N grows with it), then by energy per output bit at N = 64:
-nor (N > 160 (ss/-40), worst MNR 17.6, 5.86 pJ/bit); nand (N > 160 (tt/27), worst MNR 24.1, 5.8 pJ/bit); sa (N > 160 (tt/27), worst MNR 27.3, 7.36 pJ/bit).
-These figures pick **NOR SR latch**; the spec's bank topology is **NOR SR latch** (agrees).
+sa (N 59 (tt/27), worst MNR 7.6, 6.35 pJ/bit); nor (N > 160 (ss/-40), worst MNR 17.6, 5.86 pJ/bit); nand (N > 160 (tt/27), worst MNR 24.1, 5.8 pJ/bit).
+These figures pick **StrongARM latch harvester**; the spec's bank topology is **NOR SR latch** (DIFFERS).
 The CI form draws 40 Monte Carlo samples a corner, so its N beyond about 100 is loose; docs/entropy.md holds
 the full run (500 samples, all nine corners, `make mc-full`) with its N needed per cell and corner.
 The sizing study (docs/sensitivity.md, `tclsh bench/sensitivity_study.tcl`) measures how the MNR, the N needed

@@ -15,12 +15,14 @@ pair at 10 uA/um from 200 pairs with local mismatch (tt_mm, seed 1).
 | device | W/L (um) | gm (uS) | gds (uS) | Id (uA) | Vth (V) | Cgg (fF) | Cdb,j (fF) | Ioff (pA) | sigma dVgs pair (mV) |
 |---|---|---|---|---|---|---|---|---|---|
 | nfet_01v8 | 0.42/0.15 | 110.2 | 6.54 | 13.0 | 0.775 | 0.32 | 0.21 | 0.0 | 82.5 |
-| nfet_01v8 | 0.65/0.15 | 172.8 | 10.33 | 20.9 | 0.765 | 0.50 | 0.31 | 0.1 | 39.0 |
-| nfet_01v8 | 0.84/0.15 | 231.0 | 13.59 | 27.8 | 0.767 | 0.64 | 0.40 | 0.2 | 36.6 |
-| nfet_01v8 | 1.00/0.15 | 277.0 | 16.12 | 32.9 | 0.770 | 0.76 | 0.47 | 0.2 | 26.8 |
-| nfet_01v8 | 1.68/0.15 | 525.1 | 30.60 | 66.2 | 0.746 | 1.30 | 0.78 | 0.7 | 17.4 |
-| pfet_01v8 | 0.84/0.15 | 65.8 | 7.53 | 9.9 | 0.626 | 0.80 | 0.37 | 238.6 | 18.4 |
-| pfet_01v8 | 1.30/0.15 | 99.8 | 12.47 | 14.4 | 0.642 | 1.24 | 0.55 | 346.8 | 14.3 |
+| nfet_01v8 | 0.42/0.50 | 49.5 | 0.81 | 7.5 | 0.612 | 1.19 | 0.21 | 0.1 | 19.8 |
+| nfet_01v8 | 0.42/1.00 | 29.7 | 0.45 | 5.0 | 0.577 | 2.34 | 0.21 | 0.1 | 14.8 |
+| nfet_01v8 | 0.65/0.15 | 172.8 | 10.33 | 20.9 | 0.765 | 0.50 | 0.31 | 0.1 | 42.6 |
+| nfet_01v8 | 0.84/0.15 | 231.0 | 13.59 | 27.8 | 0.767 | 0.64 | 0.40 | 0.2 | 33.0 |
+| nfet_01v8 | 1.00/0.15 | 277.0 | 16.12 | 32.9 | 0.770 | 0.76 | 0.47 | 0.2 | 28.4 |
+| pfet_01v8 | 0.42/0.15 | 30.5 | 1.64 | 3.9 | 0.690 | 0.38 | 0.21 | 13.4 | 27.7 |
+| pfet_01v8 | 0.84/0.15 | 65.8 | 7.53 | 9.9 | 0.626 | 0.80 | 0.37 | 238.6 | 16.6 |
+| pfet_01v8 | 1.30/0.15 | 99.8 | 12.47 | 14.4 | 0.642 | 1.24 | 0.55 | 346.8 | 13.3 |
 
 The pair sigma does not follow 1/sqrt(WL) exactly: the kit's mismatch model adds
 narrow-width and short-length factors (models_fet.spice, `delvto` of each size bin), so the
@@ -44,25 +46,25 @@ noise kT/C is referred to time the same way. StrongARM: the input pair and the l
 
 | figure | nor | nand | sa |
 |---|---|---|---|
-| metastable node voltage (V) | 0.865 | 0.83 | 0.857 |
-| regenerating node C (differential) (fF) | 5.03 | 4.78 | 5.75 |
-| regeneration gm (uS) | 189 | 181 | 203 |
-| tau = C/(gm - go) (ps) | 28.3 | 29 | 30.8 |
-| balance-skew spread Sigma (ps) | 1.88 | 2.42 | 3.74 |
-| noise skew sigma_n (fs) | 92.7 | 95.1 | 101 |
-| MNR = Sigma / sigma_n () | 20.3 | 25.5 | 36.9 |
-| energy per evaluation (fJ) | 48.6 | 47 | 60.3 |
-| native form | 26.0 mV at the release edge | 33.5 mV at the release edge | 51.7 mV input-referred offset, 1.40 mV input-referred noise |
-| N for 0.99 bit (closed form) | 68 | 85 | 123 |
-| bank of N: current at 100.0 MHz (cells only) (uA) | 184 | 222 | 412 |
+| metastable node voltage (V) | 0.865 | 0.83 | 0.898 |
+| regenerating node C (differential) (fF) | 5.03 | 4.78 | 4.95 |
+| regeneration gm (uS) | 189 | 181 | 53.3 |
+| tau = C/(gm - go) (ps) | 28.3 | 29 | 96.5 |
+| balance-skew spread Sigma (ps) | 1.92 | 2.54 | 1.79 |
+| noise skew sigma_n (fs) | 92.7 | 95.1 | 112 |
+| MNR = Sigma / sigma_n () | 20.8 | 26.7 | 16 |
+| energy per evaluation (fJ) | 48.6 | 46.9 | 48.6 |
+| native form | 26.6 mV at the release edge | 35.1 mV at the release edge | 24.7 mV input-referred offset, 1.55 mV input-referred noise |
+| N for 0.99 bit (closed form) | 69 | 89 | 53 |
+| bank of N: current at 100.0 MHz (cells only) (uA) | 186 | 232 | 143 |
 
 Latch detail:
 
-- nor: the feedback devices' weighted offset 21.7 mV, 1.57 ps; the stack's input device 1.03 ps; release edge 13.85 V/ns; typical resolution 120 ps; switching 42.1 fJ + crowbar 6.6 fJ.
-- nand: the feedback devices' weighted offset 20.1 mV, 1.45 ps; the stack's input device 1.94 ps; release edge 13.85 V/ns; typical resolution 115 ps; switching 40.5 fJ + crowbar 6.5 fJ.
+- nor: the feedback devices' weighted offset 23.1 mV, 1.67 ps; the stack's input device 0.96 ps; release edge 13.85 V/ns; typical resolution 119 ps; switching 42.1 fJ + crowbar 6.5 fJ.
+- nand: the feedback devices' weighted offset 20.7 mV, 1.49 ps; the stack's input device 2.05 ps; release edge 13.85 V/ns; typical resolution 114 ps; switching 40.5 fJ + crowbar 6.4 fJ.
 
-StrongARM detail: tail node at 0.29 V and tail current 492 uA at the start of
-evaluation (3-device operating point, inputs tied at VDD); integration time 20 ps.
+StrongARM detail: tail node at 0.16 V and tail current 139 uA at the start of
+evaluation (3-device operating point, inputs tied at VDD); integration time 61 ps.
 The input-referred noise is the pair's
 channel noise integrated over the integration time, sigma^2 = 4 kT gamma / (gm t_int).
 
@@ -88,8 +90,8 @@ figures (mV) are reported beside them.
 - NOR: pull-ups in series, so Wp = 2 Wn to keep the metastable point near mid-rail;
   NAND: pull-downs in series, so Wn > Wp for the same reason (the pfet's lower mobility
   already brings them close).
-- StrongARM: every row at one width, 0.84 um (input pair, latch, precharge; the tail
-  1.68 um as two halves), so that neighbouring devices share their diffusions in the
+- StrongARM: every row at one width, 0.42 um (input pair, latch, precharge; the tail
+  0.84 um as two halves), so that neighbouring devices share their diffusions in the
   layout; the precharge devices only reset nodes within half a period.
 - Output buffers 0.42/0.84 um on both sides, so Q and QN see identical loads and the xor2 input
   (4.4 fF) does not load a regenerating node.
@@ -98,22 +100,22 @@ figures (mV) are reported beside them.
 
 ## Bank size N and the two added skew rows
 
-The bank topology is the one with the least bank current at its own N: **nor** (N_min = 68,
-184 uA for the cells). The datasheet (docs/datasheet.md) chooses the bank topology on measured figures.
-N = ceil(1.4 x N_min) = **96** (margin: the 40-sample Monte Carlo estimates Sigma within 11 %
+The bank topology is the one with the least bank current at its own N: **sa** (N_min = 53,
+143 uA for the cells). The datasheet (docs/datasheet.md) chooses the bank topology on measured figures.
+N = ceil(1.4 x N_min) = **75** (margin: the 40-sample Monte Carlo estimates Sigma within 11 %
 (one standard error), N grows about in proportion to MNR, and 3 standard errors give 1.34, rounded up to 1.4).
 The spec file holds N = 64 (DIFFERS from this analysis).
 
 A systematic skew mu shifts every cell's balance point the same way. With mu = m Sigma the mean
 bias of a cell is E|Phi(MNR (m + X)) - 1/2| (X standard normal; Lemma 1 is the case m = 0:
-quadrature 0.48429 against arctan(MNR)/pi = 0.48431), and the bank needs
+quadrature 0.48009 against arctan(MNR)/pi = 0.48010), and the bank needs
 N(m) = ln(2d)/ln(2 e(m)) cells, d being the bias at which the entropy is 0.99 bit. For large MNR,
 N(m) = N(0) exp(m^2/2): the cells near balance thin out as the Gaussian density at -mu.
 
-- **skew_extracted**: the extracted cell may use the whole margin, N(m) = N = 96:
-  m = 0.842 (large-MNR form sqrt(2 ln(N/N(0))) = 0.846).
+- **skew_extracted**: the extracted cell may use the whole margin, N(m) = N = 75:
+  m = 0.833 (large-MNR form sqrt(2 ln(N/N(0))) = 0.840).
 - **skew_mean**: the schematic may use half of the margin (in log), leaving the other half to the
-  layout: N(m) = sqrt(N N(0)): m = 0.593 (large-MNR form 0.598).
+  layout: N(m) = sqrt(N N(0)): m = 0.591 (large-MNR form 0.594).
   The 40-sample mean has a standard error of Sigma/sqrt(40) = 0.16 Sigma, so a balanced cell
   fails this row with a probability under 0.1 %.
 
@@ -123,16 +125,16 @@ No limit of the specification is changed; rows derived from the entropy model ar
 
 | row | quantity | limit in spec | as stated | decision | reason |
 |---|---|---|---|---|---|
-| bank_current | average supply current of the bank of N cells at 100 MHz | <= 200 uA | 200 uA | confirmed | Estimate for the nor bank of 96: 343 uA (cells 259 uA, xor tree about 83 uA at 15.8 fJ per toggle, one toggle a node a cycle); ABOVE the limit: the limit stays and the design must come down to it. |
-| bank_size | cells in the bank (N) | <= 64 cells | 64 cells | confirmed | N = 96 from the hand MNR with the 1.4x margin; the characterization's N replaces it. |
-| leakage | supply current with enable low | <= 50 nA | 50 nA at tt/27 C | confirmed | With the clock stopped, the cells' off-state current is a few off devices per cell (about 587 pA for one of each size here, per cell), so 96 cells stay near 56.3 nA; hd cells leak a few pA each (liberty). An enable that parks the bank and gates its supply keeps it far below 50 nA. |
+| bank_current | average supply current of the bank of N cells at 100 MHz | <= 200 uA | 200 uA | confirmed | Estimate for the sa bank of 75: 268 uA (cells 203 uA, xor tree about 65 uA at 15.8 fJ per toggle, one toggle a node a cycle); ABOVE the limit: the limit stays and the design must come down to it. |
+| bank_size | cells in the bank (N) | <= 64 cells | 64 cells | confirmed | N = 75 from the hand MNR with the 1.4x margin; the characterization's N replaces it. |
+| leakage | supply current with enable low | <= 50 nA | 50 nA at tt/27 C | confirmed | With the clock stopped, the cells' off-state current is a few off devices per cell (about 600 pA for one of each size here, per cell), so 75 cells stay near 45.0 nA; hd cells leak a few pA each (liberty). An enable that parks the bank and gates its supply keeps it far below 50 nA. |
 | startup | first valid bit after enable | <= 4 cycles | 4 clock cycles | confirmed | Enable restarts the clock; the first evaluation resolves within half a period (tau of tens of ps), the XOR tree settles in under 1 ns, and the flop captures it at the next edge: two cycles, within four. |
 | cell_area | area of one entropy cell (layout bounding box) | <= 40 um^2 | 40 um^2 | confirmed | 12 to 16 devices of 0.4 to 1.3 um width at about 1.5 um^2 each with contacts, plus routing, dummies and a shared tap ring: 25 to 40 um^2. Tight for the StrongARM; the layout measures it. |
 | entropy | Shannon entropy per XORed output, N from the Monte Carlo spread | >= 0.99 bit | 0.99 bit at every corner | confirmed | The specification's target (and near AIS-31's 0.997 (*Impact of Process Mismatch and Device Aging on SR-Latch Based True Random Number Generators*, sect. 3)); met by choosing N from the measured Monte Carlo spread. |
-| skew_mean | systematic (Monte Carlo mean) balance skew of a cell, in units of its Monte Carlo spread Sigma | |x| <= 0.57 Sigma | (added row) | added | Derived above: m = 0.593 Sigma at N = 96, MNR = 20.3. |
-| skew_extracted | balance skew of the mismatch-free extracted cell, in units of the schematic Monte Carlo spread Sigma | |x| <= 0.81 Sigma | (added row) | added | Derived above: m = 0.842 Sigma at N = 96, MNR = 20.3. |
+| skew_mean | systematic (Monte Carlo mean) balance skew of a cell, in units of its Monte Carlo spread Sigma | |x| <= 0.57 Sigma | (added row) | added | Derived above: m = 0.591 Sigma at N = 75, MNR = 16.0. |
+| skew_extracted | balance skew of the mismatch-free extracted cell, in units of the schematic Monte Carlo spread Sigma | |x| <= 0.81 Sigma | (added row) | added | Derived above: m = 0.833 Sigma at N = 75, MNR = 16.0. |
 
-**This run's derivation differs from the spec table:** skew_mean: spec 0.57, derived 0.59; skew_extracted: spec 0.81, derived 0.84. An added row
+**This run's derivation differs from the spec table:** skew_mean: spec 0.57, derived 0.59; skew_extracted: spec 0.81, derived 0.83. An added row
 is never held looser than its derivation: a derived figure under the table's limit means the
 table must be tightened to it; one above it leaves the table as it is.
 
