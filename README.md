@@ -66,7 +66,8 @@ Three attempts on the rows not met and the analysis behind them are in `docs/att
   StrongARM's falling to about 4 with long input and latch gates: the direction that can close the
   rows, at a lower energy per evaluation and in two rows of devices.
 - The StrongARM is now drawn at those long gates (input pair 0.42/0.5 um, latch NMOS 0.42/1.0 um):
-  MNR 7.6 at tt/27 C in the CI form's Monte Carlo and probit (27.3 before), 77.5 fJ per evaluation
+  MNR 4.9 at tt/27 C and 5.4 at ff/-40 C in the full form's Monte Carlo and probit (7.6 in the CI
+  form's 40 samples; 27.3 at the earlier sizing), 77.5 fJ per evaluation
   with its clock pin, 48.35 um^2 with its dummies (`make`; docs/attempts.md, attempt 4). The
   datasheet's figures now pick it over the NOR latch; the bank is still the NOR's.
 

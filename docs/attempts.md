@@ -82,11 +82,15 @@ the latch PMOS's size beside each latch PMOS.
   datasheet (`make datasheet`) now finds the StrongARM's N for 99 % of banks at 50 (resampled) and
   59 (Gaussian) at tt/27 C, the only corner CI characterizes it at, and picks it over the NOR
   latch; the bank is still the NOR's (issue 23 builds the winner's bank).
-- Linear response (bench/sensitivity.tcl on the same netlist, `tclsh bench/sensitivity.tcl -cell sa
-  -corner tt -temp -40`): MNR 5.04 at tt/-40 C (Sigma 3.864 ps, sigma_n 767 fs). The design target
-  of the StrongARM issue (MNR at most 4 at tt/27, at most 4.5 at the worst corner) is not met.
-  The Monte Carlo's Sigma is 25 % above the linear response's and its probit sigma_n 40 % below;
-  the 40-sample interval does not settle which.
+- The full form at two corners (`tclsh bench/characterize.tcl -one "sa tt 27" -form full` and
+  `-one "sa ff -40"`, 500 samples, 840 noisy evaluations, run on a copy of the tree of commit
+  d0b2222 whose cells, benches and spec are that commit's): tt/27 C Sigma 4.120 ps, sigma_n
+  847 fs, MNR 4.9 (4.1 to 5.8), against the linear response's 4.683 ps, 938 fs and 5.0 in the same
+  run; ff/-40 C Sigma 3.911 ps, sigma_n 725 fs, MNR 5.4 (4.5 to 6.4). The CI form's 7.6 is the
+  40-sample figure, whose interval (4.5 to 13.4) holds the full form's.
+- Linear response at tt/-40 C (`tclsh bench/sensitivity.tcl -cell sa -corner tt -temp -40`, same
+  copy): MNR 5.04 (Sigma 3.864 ps, sigma_n 767 fs). The design target of the StrongARM issue (MNR
+  at most 4 at tt/27, at most 4.5 at the worst corner) is not met: 4.9 and 5.4.
 - Energy per evaluation with the clock pin's driver (`tclsh bench/nominal.tcl -corner C -temp T`,
   knob +-10 ps equivalent): 77.5 fJ at tt/27 C (59.3 from the supply, 18.2 into the clock pin),
   72.9 to 91.0 fJ over the nine corners, against the 70 fJ target; extracted 116 fJ at tt/27 C
@@ -101,7 +105,8 @@ the latch PMOS's size beside each latch PMOS.
 - Extracted, mismatch-free balance skew (`make layout`): 1.090 ps at tt/27 C, 0.26 Sigma.
 
 Not done in this attempt: the sizing study's new variants (bench/sensitivity_study.tcl lists
-them), the full form at every corner, and the Monte Carlo and probit at the worst corner.
+them), the full form at the seven other corners (so the worst corner is not known: ff/-40 C is the
+worst of the two run), and a sizing that meets the MNR and energy targets.
 
 ## Where this leaves the rows
 
