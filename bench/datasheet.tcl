@@ -34,7 +34,7 @@ proc ds::model_nmax {form ent} {
 # An N from the model: -1 (not reached within its nmax) as "> nmax".
 proc ds::nstr {n} {
     variable nmax
-    expr {$n eq "" ? "-" : ($n < 0 ? "> [expr {$nmax eq "" ? "nmax" : $nmax}]" : $n)}
+    spec::ncells $n $nmax
 }
 
 # The N a topology needs by the spec's criterion at one corner ("" unknown, -1 not reached).

@@ -44,7 +44,6 @@ proc entropy::read_table {odir} {
     return $d
 }
 
-proc entropy::ncell {n} { expr {$n < 0 ? ">160" : $n} }
 
 proc entropy::report {S form d xor out} {
     set odir [ng::build_dir entropy $form]
@@ -67,13 +66,14 @@ proc entropy::report {S form d xor out} {
     foreach key [lsort [dict keys $d]] {
         lassign $key c corner temp
         set e [dict get $d $key]
+        set nm [dict get $e nmax]
         set rfile [file join [ng::build_dir results $form] ${c}_${corner}_$temp.tcl]
         set fh [open $rfile]; set r [read $fh]; close $fh
         lappend L [format "| %s | %s/%s | %.1f | %.0f %% | %s (%s..%s) | %s / %s | %s / %s | **%s** | %.3f%s | %.4f (%.1f, %.4f) |" \
             $c $corner $temp [dict get $r mnr] [expr {100 * [dict get $e det_frac]}] \
-            [ncell [dict get $e N_closed]] [ncell [dict get $e N_closed_hi]] [ncell [dict get $e N_closed_lo]] \
-            [ncell [dict get $e N_mean]] [ncell [dict get $e N_gauss]] \
-            [ncell [dict get $e N_yield99]] [ncell [dict get $e N_yield99_gauss]] [ncell [dict get $e N_req]] \
+            [spec::ncells [dict get $e N_closed] $nm] [spec::ncells [dict get $e N_closed_hi] $nm] [spec::ncells [dict get $e N_closed_lo] $nm] \
+            [spec::ncells [dict get $e N_mean] $nm] [spec::ncells [dict get $e N_gauss] $nm] \
+            [spec::ncells [dict get $e N_yield99] $nm] [spec::ncells [dict get $e N_yield99_gauss] $nm] [spec::ncells [dict get $e N_req] $nm] \
             [dict get $e closed_vs_recompute_max] [expr {[dict get $e disagree] ? " (disagree)" : ""}] \
             [dict get $e fit_r] [dict get $e fit_mnr_eff] [dict get $e fit_rms]]
     }

@@ -97,8 +97,10 @@ if {[info exists argv0] && [file tail $argv0] eq "nominal.tcl"} {
     set o [ng::options [dict create view schematic corner tt temp 27] $argv]
     set view [dict get $o view]
     set corner [dict get $o corner]; set temp [dict get $o temp]
-    set ct [expr {$corner eq "tt" && $temp == 27 ? "" : "_${corner}_$temp"}]
-    set dir [ng::build_dir nominal {*}[expr {$view eq "schematic" ? {} : [list $view]}] {*}[expr {$ct eq "" ? {} : [list [string range $ct 1 end]]}]]
+    # tt/27 C in the folders and names of old; any other corner in its own
+    set sub [expr {$corner eq "tt" && $temp == 27 ? {} : [list ${corner}_$temp]}]
+    set ct [expr {[llength $sub] ? "_$sub" : ""}]
+    set dir [ng::build_dir nominal {*}[expr {$view eq "schematic" ? {} : [list $view]}] {*}$sub]
     set cells [dict keys [dict get $S cells]]
     set need {}
     for {set k 0} {$k < $nominal::cycles} {incr k} { lappend need tres$k energy$k pin$k q$k }

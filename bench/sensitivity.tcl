@@ -41,7 +41,10 @@ namespace eval sens {
 # Each distinct device of the cell (model and parameters) alone, mc_count
 # copies with local mismatch at VGS = VDS = VDD/2: the spread of the threshold
 # voltage the model reports. Returns a dict name -> sigma_Vth (V) for every
-# device of the cell that is not an always-off dummy.
+# device of the cell that is not an always-off dummy. One deck per kind of
+# device: ngspice holds a model copy per instance with mismatch, so that all
+# kinds in one deck (2500 instances for the StrongARM) took near 3 GB, one kind
+# at a time at most 1.4 GB.
 proc sens::sigma_vth {S cell corner temp dir} {
     variable mc_count
     lassign [noise::devices $S $cell] pins devs
@@ -51,31 +54,26 @@ proc sens::sigma_vth {S cell corner temp dir} {
         if {[dict get $d g] eq [dict get $d s]} continue
         dict lappend kinds [list [dict get $d model] [dict get $d params]] [dict get $d name]
     }
-    set L [list "VH h 0 [expr {$vdd / 2}]" "VF f 0 $vdd"]
-    set ctl [list ".control" "set num_threads=1" "setseed 1" "mc_source" "op"]
+    set out [dict create]
     set k 0
     dict for {kind names} $kinds {
         lassign $kind model params
         set p [string match *pfet* $model]
+        set L [list "VH h 0 [expr {$vdd / 2}]" "VF f 0 $vdd"]
+        set ctl [list ".control" "set num_threads=1" "setseed 1" "mc_source" "op"]
         for {set i 0} {$i < $mc_count} {incr i} {
             # nfet: d, g at VDD/2, s, b at 0; pfet: d, g at VDD/2, s, b at VDD
             lappend L "XK${k}_$i h h [expr {$p ? "f f" : "0 0"}] $model $params"
         }
-        lappend ctl "let v$k = vector($mc_count)"
+        lappend ctl "let v = vector($mc_count)"
         for {set i 0} {$i < $mc_count} {incr i} {
-            lappend ctl "let v$k\[$i\] = @m.xk${k}_$i.m$model\[vth\]"
+            lappend ctl "let v\[$i\] = @m.xk${k}_$i.m$model\[vth\]"
         }
-        lappend ctl "let m$k = mean(v$k)" "let s$k = sqrt(mean((v$k - m$k)^2))" "echo \"RESULT s$k \$&s$k\""
-        incr k
-    }
-    lappend ctl ".endc"
-    set deck [ng::write_deck $dir ${cell}_sigma_vth [join [list [ng::header $S "rastab $cell device mismatch" $corner $temp 1] \
-        [join $L \n] [join $ctl \n]] \n]]
-    set r [ng::run $deck [lmap i [lsearch -all [dict keys $kinds] *] { string cat s $i }]]
-    set out [dict create]
-    set k 0
-    dict for {kind names} $kinds {
-        foreach n $names { dict set out $n [dict get $r s$k] }
+        lappend ctl "let m = mean(v)" "let s = sqrt(mean((v - m)^2))" "echo \"RESULT s \$&s\"" ".endc"
+        set deck [ng::write_deck $dir ${cell}_sigma_vth_$k [join [list [ng::header $S "rastab $cell device mismatch, kind $k" $corner $temp 1] \
+            [join $L \n] [join $ctl \n]] \n]]
+        set r [ng::run $deck s]
+        foreach n $names { dict set out $n [dict get $r s] }
         incr k
     }
     return $out

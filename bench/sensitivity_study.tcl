@@ -3,8 +3,12 @@
 # the best of them asks of the bank. Writes docs/sensitivity.md; nothing in it
 # is typed in.
 #
-#   tclsh bench/sensitivity_study.tcl ?-report 1? ?variant ...?
-#   (-report 1: only the document, from the runs already made)
+#   tclsh bench/sensitivity_study.tcl ?-report 1? ?-corners {cell {{c t} ...} ...}?
+#                                     ?-resume 1? ?-bank 0? ?variant ...?
+#   (-report 1: only the document, from the runs already made; -corners: the
+#   study corners run for the named cells, tt/27 C always among them, the
+#   four below for any cell not named; -resume 1: keep a variant's results
+#   when its copy of the spec is unchanged; -bank 0: no bank of the best)
 #
 # Every variant runs in its own build tree (build/study/<variant>/) from its own
 # copy of the spec with the variant's sizes, at tt/27 C and at the three -40 C
@@ -34,6 +38,7 @@ namespace eval study {
         nor_long     nor  {l 0.25}                                              0.8e-9
         nand_spec    nand {}                                                    0.8e-9
         sa_spec      sa   {}                                                    2e-9
+        sa_issue     sa   {wt 0.42}                                             2e-9
         sa_old       sa   {wt 1.68 win 0.84 wn 0.84 wp 0.84 wpre 0.84 bwn 0.84 bwp 0.84 lin 0.15 ln 0.15} 0.8e-9
         sa_small     sa   {wt 0.84 win 0.5 lin 0.5 wn 0.5 ln 0.5 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
         sa_mid       sa   {wt 0.84 win 0.5 lin 0.5 wn 0.7 ln 0.7 wp 0.42 lp 0.3 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
@@ -46,6 +51,8 @@ namespace eval study {
         sa_wn084     sa   {wt 0.84 win 0.42 lin 0.5 wn 0.84 ln 1.0 wp 0.42 wpre 0.42 bwn 0.42 bwp 0.42} 2e-9
     }
     variable corners {{tt 27} {tt -40} {ss -40} {ff -40}}
+    # the command line, for the document
+    variable command "tclsh bench/sensitivity_study.tcl"
 }
 
 proc study::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -62,9 +69,10 @@ proc study::setup {S name cell sizes tj} {
     set venv [file join $root venv]
     if {![file exists $venv]} { file link -symbolic $venv [file join [ng::build_dir] venv] }
     set f [file join $root spec.tcl]
+    set same [expr {[file readable $f] && [string trim [slurp $f]] eq [string trim $d]}]
     set fh [open $f w]; puts $fh $d; close $fh
     spec::load $f
-    list $root $f
+    list $root $f $same
 }
 
 proc study::nreq {mnr} {
@@ -92,20 +100,27 @@ proc study::rows {vs} {
             set nd [dict get [slurp $nom] $cell]
             set e [format %.1f [expr {[lindex [dict get $nd energy_fJ] 0] + [lindex [dict get $nd pin_fJ] 0]}]]
         }
-        set worst 0
+        # the worst of the corners this variant ran (none without tt/27 C)
+        set worst ""
         set wct ""
         set per {}
         foreach ct $corners {
             lassign $ct corner temp
             set f [file join $root sensitivity ${cell}_${corner}_$temp result.tcl]
-            if {![file readable $f]} { lappend per [list $ct ""]; set worst ""; set wct ""; continue }
+            if {![file readable $f]} { lappend per [list $ct ""]; continue }
             set r [slurp $f]
             lappend per [list $ct $r]
-            if {$worst ne "" && [dict get $r mnr] > $worst} { set worst [dict get $r mnr]; set wct $ct }
+            if {$worst eq "" || [dict get $r mnr] > $worst} { set worst [dict get $r mnr]; set wct $ct }
         }
-        set n [expr {$worst eq "" ? "" : [dict get [nreq $worst] N_yield99]}]
+        if {[lindex $per 0 1] eq ""} { set worst ""; set wct "" }
+        # N as the model prints it ("> nmax" when not reached)
+        set n ""
+        if {$worst ne ""} {
+            set q [nreq $worst]
+            set n [spec::ncells [dict get $q N_yield99] [dict get $q nmax]]
+        }
         lappend rows [list $name $cell $sizes $e $per $worst $n $wct]
-        if {$n ne "" && $n > 0 && $e ne "" && ($best eq "" || $n * $e < [lindex $best 1])} { set best [list $name [expr {$n * $e}] $n $cell] }
+        if {[string is integer -strict $n] && $e ne "" && ($best eq "" || $n * $e < [lindex $best 1])} { set best [list $name [expr {$n * $e}] $n $cell] }
     }
     list $rows $best
 }
@@ -138,6 +153,25 @@ proc study::full_run_corners {S rows} {
         }
         if {$best eq ""} continue
         lappend L [format "| %s | %s (%.2f) | %.1f (%s) | %s |" [dict get $S cells $cell title] [join $wct /] $worst $best [join $bct /] $at]
+    }
+    # each spec-sized cell's prediction against the Monte Carlo and probit of
+    # the full run, at every study corner both have
+    lappend L "" "Each spec-sized cell's linear response (this study) against the Monte Carlo (Sigma, 500 samples) and the" \
+        "probit (sigma_n) of the full run at the same corner:" "" \
+        "| cell | corner | Sigma (ps) LR / MC | sigma_n (fs) LR / probit | MNR LR / MC and probit (95 % interval) |" "|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row name cell sizes e per
+        if {[llength $sizes]} continue
+        foreach p $per {
+            lassign $p ct r
+            set f [file join $dir ${cell}_[join $ct _].tcl]
+            if {$r eq "" || ![file readable $f]} continue
+            set m [slurp $f]
+            lappend L [format "| %s | %s | %.3f / %.3f | %.0f / %.0f | %.2f / %.2f (%.2f..%.2f) |" [dict get $S cells $cell title] [join $ct /] \
+                [expr {[dict get $r Sigma_t] * 1e12}] [expr {[dict get $m Sigma] * 1e12}] \
+                [expr {[dict get $r sigma_n_t] * 1e15}] [expr {[dict get $m sigma_n] * 1e15}] \
+                [dict get $r mnr] [dict get $m mnr] [dict get $m mnr_lo] [dict get $m mnr_hi]]
+        }
     }
     return $L
 }
@@ -195,11 +229,12 @@ proc study::sa_roles {S rows} {
 proc study::report {S rows best} {
     variable corners
     set L [list "# Sizing study by linear response" "" \
-        "Generated by \`tclsh bench/sensitivity_study.tcl\`. Each cell's balance-skew spread Sigma and noise skew sigma_n" \
+        "Generated by \`$study::command\` (with -resume 1, the runs of earlier calls are kept). Each cell's balance-skew spread Sigma and noise skew sigma_n" \
         "are predicted device by device (bench/sensitivity.tcl): every device's threshold sensitivity times its threshold" \
         "spread from the kit's local mismatch, and every device's impulse sensitivity against its noise density along the" \
         "release (the same densities that size the transient sources). The characterization holds its Monte Carlo and probit" \
-        "figures to this prediction (a test). Worst corner: the study corner of the variant's highest MNR. N: the cells a" \
+        "figures to this prediction (a test). Worst corner: the corner of the variant's highest MNR among the study corners it" \
+        "ran (\"-\": a corner not run). N: the cells a" \
         "zero-mean Gaussian mismatch of that MNR needs for 0.99 bit in 99 % of banks (model/entropy.py nreq). Energy: supply" \
         "energy per evaluation of the lone cell in the nominal clocked run at tt/27 C (both outputs loaded with an xor2_1 input)," \
         "with what the drivers of its input pins draw (the StrongARM's clock pin; the latches' S and R)." "" \
@@ -210,9 +245,11 @@ proc study::report {S rows best} {
         set m [lmap p $per { lassign $p ct r; expr {$r eq "" ? "-" : [format %.2f [dict get $r mnr]]} }]
         set sz [expr {[llength $sizes] ? [join $sizes " "] : "the spec's"}]
         lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %s |" $name $cell $sz [join $m " | "] [expr {$wct eq "" ? "-" : [join $wct /]}] \
-            [expr {$n eq "" ? "-" : ($n < 0 ? "> 160" : $n)}] [expr {$e eq "" ? "-" : $e}] \
-            [expr {$n eq "" || $n < 0 || $e eq "" ? "-" : [format %.2f [expr {$n * $e / 1000.0}]]}]]
+            [expr {$n eq "" ? "-" : $n}] [expr {$e eq "" ? "-" : $e}] \
+            [expr {![string is integer -strict $n] || $e eq "" ? "-" : [format %.2f [expr {$n * $e / 1000.0}]]}]]
     }
+    lappend L "" "The spec's sizing of each cell is its *_spec variant; why the StrongARM's is the one chosen, from these" \
+        "figures: docs/attempts.md (attempts 4 and 5)."
     lappend L {*}[full_run_corners $S $rows]
     lappend L {*}[sa_roles $S $rows]
     lappend L "" "## Where each cell's mismatch and noise come from (tt/27 C)" "" \
@@ -274,6 +311,9 @@ proc study::report {S rows best} {
 
 if {[info exists argv0] && [file tail $argv0] eq "sensitivity_study.tcl"} {
     set S [spec::load]
+    # as typed in a shell: an argument with spaces in double quotes
+    set study::command [join [concat {tclsh bench/sensitivity_study.tcl} \
+        [lmap a $argv { expr {[string match "* *" $a] ? "\"$a\"" : $a} }]]]
     set o [dict create]
     set names {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -290,16 +330,27 @@ if {[info exists argv0] && [file tail $argv0] eq "sensitivity_study.tcl"} {
         set tclsh [info nameofexecutable]
         set b [file join $spec::root bench]
         foreach {name cell sizes tj} $vs {
-            lassign [study::setup $S $name $cell $sizes $tj] root f
+            lassign [study::setup $S $name $cell $sizes $tj] root f same
+            # -resume 1: a result of the same spec is kept
+            set keep [expr {[dict exists $o resume] && [dict get $o resume] && $same}]
             set penv "RASTAB_SPEC='$f' RASTAB_BUILD='$root' RASTAB_JOBS=1"
-            foreach ct $study::corners {
+            set cts $study::corners
+            if {[dict exists $o corners] && [dict exists [dict get $o corners] $cell]} {
+                set cts [dict get $o corners $cell]
+                if {{tt 27} ni $cts} { ng::die "-corners: $cell without tt 27" }
+                foreach ct $cts { if {$ct ni $study::corners} { ng::die "-corners: $cell at [join $ct /], not a study corner" } }
+            }
+            foreach ct $cts {
+                if {$keep && [file readable [file join $root sensitivity ${cell}_[join $ct _] result.tcl]]} continue
                 lappend cmds "exec env $penv $tclsh [file join $b sensitivity.tcl] -cell $cell -corner [lindex $ct 0] -temp [lindex $ct 1]"
                 lappend logs [file join $root sens_[join $ct _].log]
             }
-            lappend cmds "exec env $penv $tclsh [file join $b nominal.tcl]"
-            lappend logs [file join $root nominal.log]
+            if {!($keep && [file readable [file join $root results nominal.tcl]])} {
+                lappend cmds "exec env $penv $tclsh [file join $b nominal.tcl]"
+                lappend logs [file join $root nominal.log]
+            }
             # the StrongARM drawn at the variant's sizes, for its area
-            if {$cell eq "sa"} {
+            if {$cell eq "sa" && !($keep && [file readable [file join $root results layout sa.tcl]])} {
                 lappend cmds "exec env $penv $tclsh [file join $spec::root layout layout.tcl] sa"
                 lappend logs [file join $root layout.log]
             }
@@ -311,7 +362,7 @@ if {[info exists argv0] && [file tail $argv0] eq "sensitivity_study.tcl"} {
     }
     # the bank of the best variant at the N it needs
     lassign [study::rows $vs] rows best
-    if {$best ne "" && ![dict exists $o report]} {
+    if {$best ne "" && ![dict exists $o report] && !([dict exists $o bank] && ![dict get $o bank])} {
         lassign $best name - n cell
         set root [ng::build_dir study $name]
         set f [file join $root spec.tcl]

@@ -84,7 +84,7 @@ proc sc::refuse {x u} {
     variable domain
     if {![dict exists $domain $u]} { return "no domain for unit '$u'" }
     if {![string is double -strict $x]} { return "not a number: '$x'" }
-    if {[string match -nocase *nan* $x] || [string match -nocase *inf* $x]} { return "not finite: $x" }
+    if {![finite $x]} { return "not finite: $x" }
     set d [dict get $domain $u]
     if {[dict exists $d min]} {
         lassign [dict get $d min] m incl
@@ -241,7 +241,7 @@ proc sc::measure {S form} {
         set b [bank_result [file join [ng::build_dir results $sub] ${top}_tt_27.tcl] $N]
         set r [num $b i_en_low_running]
         lappend out [list leakage $view {tt 27} [scaled [num $b leak_static] 1e9] \
-            [expr {[string is double -strict $r] ? [format "clock stopped; %.2f uA with the clock running" [expr {$r*1e6}]] : ""}]]
+            [expr {[finite $r] ? [format "clock stopped; %.2f uA with the clock running" [expr {$r*1e6}]] : ""}]]
     }
     # startup: the worst (largest) corner of each view; a VALID that rose
     # before the first valid bit is not a start-up figure
@@ -274,18 +274,17 @@ proc sc::entropy_figure {view ct e N what} {
     lassign [worst min bit [list [list resampled [dict get $e bank_H_mean]] [list gaussian [dict get $e bank_H_mean_gauss]]]] which h
     set p01 [num $e bank_H_p01]; set y [num $e bank_yield]
     list entropy $view $ct $h [format "N = %d; %s%s mean; 1st-percentile bank %s, %s %% of banks >= limit" $N $what $which \
-        [expr {[string is double -strict $p01] ? [format %.4f $p01] : "-"}] [expr {[string is double -strict $y] ? [format %.1f [expr {100 * $y}]] : "-"}]]
+        [expr {[finite $p01] ? [format %.4f $p01] : "-"}] [expr {[finite $y] ? [format %.1f [expr {100 * $y}]] : "-"}]]
 }
 
 # The N the bank-size criterion needs from an entropy-table entry: the model's
 # N_req, "> nmax" when not reached within its nmax (-1), "" when absent.
 proc sc::n_req {e} {
     set n [num $e N_req]
-    if {$n eq "-1"} {
-        set m [num $e nmax]
-        return [expr {[string is integer -strict $m] ? "> $m" : ""}]
-    }
-    return $n
+    set m [num $e nmax]
+    if {$n ne "-1"} { return $n }
+    # (a figure is returned as it stands, never through expr: a NaN would stop it)
+    return [expr {[string is integer -strict $m] ? [spec::ncells $n $m] : ""}]
 }
 
 # Returns {fails missing lines rows}: rows is one dict per line (row view

@@ -45,8 +45,7 @@ proc unmet::misses {{f ""}} {
     if {$f eq ""} { set f [misses_file] }
     if {![file readable $f]} { error "$f: no list of misses" }
     set fh [open $f]; set t [read $fh]; close $fh
-    set kept [lmap line [split $t \n] { expr {[regexp {^\s*#} $line] ? [continue] : $line} }]
-    set d [join $kept \n]
+    set d [spec::uncomment $t]
     if {[catch {dict size $d}]} { error "$f: not a list of name {shows ... why ...}" }
     dict for {name m} $d {
         if {![regexp {^\S+$} $name]} { error "$f: '$name' is not a test name" }

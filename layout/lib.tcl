@@ -109,11 +109,13 @@ proc L::mcon_row {x0 x1 y} {
 # NMOS row), the PMOS row centred at yp (up to wpmax wide), the n-tap strip
 # tap0..tap1; the n-well around the PMOS row and the strip (x within
 # +-(xd + 0.18)); and the guard ring 0.13 um outside the well (inner x +-rx0,
-# outer x +-rx1, top ry1). Returns a dict: ring yn ntop levels pbot yp ptop
-# tap0 tap1 xd nwx nwy0 nwy1 rx0 rx1 ry1.
-proc L::rows {wnmax wpmax nlevels xd} {
+# outer x +-rx1, top ry1). gn: the ring's edge to the NMOS diffusion, gp: the
+# PMOS diffusion to the n-tap strip (both at least difftap.3's 0.27 um).
+# Returns a dict: ring yn ntop levels pbot yp ptop tap0 tap1 xd nwx nwy0 nwy1
+# rx0 rx1 ry1.
+proc L::rows {wnmax wpmax nlevels xd {gn 0.34} {gp 0.30}} {
     set ring 0.29
-    set yn [expr {$ring + 0.34 + $wnmax / 2.0}]
+    set yn [expr {$ring + $gn + $wnmax / 2.0}]
     set ntop [expr {$yn + $wnmax / 2.0}]
     set y [expr {$ntop + 0.35}]
     set levels [list $y]
@@ -121,7 +123,7 @@ proc L::rows {wnmax wpmax nlevels xd} {
     set pbot [expr {$y + 0.33}]
     set yp [expr {$pbot + $wpmax / 2.0}]
     set ptop [expr {$yp + $wpmax / 2.0}]
-    set tap0 [expr {$ptop + 0.30}]
+    set tap0 [expr {$ptop + $gp}]
     set tap1 [expr {$tap0 + 0.29}]
     set nwx [expr {$xd + 0.18}]
     set nwy1 [expr {$tap1 + 0.18}]

@@ -287,6 +287,7 @@ def nreq(a):
     g = bank_stats(rng.normal(0.0, a.mnr, (a.banks, a.nmax)), 1.0, a.target)
     print(f"N_mean {smallest(g['mean'] >= a.target)}")
     print(f"N_yield99 {smallest(g['yield'] >= 0.99)}")
+    print(f"nmax {a.nmax}")
 
 
 def main():

@@ -134,8 +134,12 @@ cells {
     judge   {value 2e-9 unit s}
     ci_corners {{tt 27}}
     # A gate length per role (lt tail, lin input pair, ln latch NMOS, lp latch
-    # PMOS, lpre precharge, lb buffers), each drawn as given: the layout
-    # (cells/strongarm/layout.tcl) places its gate columns from the lengths.
+    # PMOS, lpre precharge, lb buffers, ld the dummies beside the latch
+    # devices), each drawn as given: the layout (cells/strongarm/layout.tcl)
+    # places its gate columns from the lengths. The dummies are as wide as the
+    # device beside them, at the shortest gate: a gate on each side of every
+    # regenerating device within 40 um^2 (at the latch NMOS's 1.0 um they set
+    # the cell at 48.35 um^2).
     # Long input and latch NMOS gates, as the sizing study (docs/sensitivity.md)
     # points to; one width (0.42 um) for every device so that neighbours in a
     # row share their diffusions (the tail is drawn as two halves of wt/2).
@@ -153,6 +157,7 @@ cells {
       lp   {value 0.15 unit um}
       lpre {value 0.15 unit um}
       lb   {value 0.15 unit um}
+      ld   {value 0.15 unit um}
     }
   }
 }

@@ -33,17 +33,25 @@ proc spec::die {file key msg} {
 proc spec::is_number {x} { string is double -strict $x }
 
 # Read the file, drop comment lines, parse as a dict.
+# A text with its comment lines (first non-blank character #) removed.
+proc spec::uncomment {text} {
+    join [lmap line [split $text \n] { expr {[regexp {^\s*#} $line] ? [continue] : $line} }] \n
+}
+
+# An N of the entropy model as printed: "-" when unknown (""), "> nmax" when
+# not reached within the model's largest N (-1), else N.
+proc spec::ncells {n nmax} {
+    if {$n eq ""} { return - }
+    if {$n < 0} { return "> [expr {$nmax eq "" ? "nmax" : $nmax}]" }
+    return $n
+}
+
 proc spec::read_dict {file} {
     if {![file readable $file]} { die $file (file) "cannot read the spec file" }
     set fh [open $file]
     set text [read $fh]
     close $fh
-    set kept {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        lappend kept $line
-    }
-    set body [join $kept \n]
+    set body [uncomment $text]
     if {[catch {dict size $body} err]} {
         die $file (file) "not a Tcl dict: $err"
     }

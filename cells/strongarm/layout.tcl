@@ -21,11 +21,15 @@
 #   PMOS  Q | buffer (own x) | VPWR        p | precharge p (CLK) | VPWR | precharge x (CLK) | x | latch (other x) | VPWR | dummy (VPWR) | VPWR
 # The tail device is drawn as two halves (W/2 each, one per side, in parallel).
 # Dummy devices (gates tied off) stand beside the regenerating devices where
-# these end their diffusion runs, each at the W and L of the device beside it:
-# the latch NMOS (on x) and the latch PMOS (on VPWR) at the rows' outer ends.
-# Elsewhere the rows break where a net ends (Q at the axis, the PMOS row
-# between its two runs). The latch NMOS's dummy (L = ln) sets the cell's width:
-# the NMOS row is the longer one.
+# these end their diffusion runs, each at the W of the device beside it and
+# the dummies' gate length ld (spec): the latch NMOS (on x) and the latch PMOS
+# (on VPWR) at the rows' outer ends, so that each regenerating gate has a gate
+# on either side. Elsewhere the rows break where a net ends (Q at the axis, the
+# PMOS row between its two runs). The NMOS row is the longer one and sets the
+# cell's width; the PMOS run is drawn in toward the axis as far as the latch
+# column allows, and the rows lie difftap.3's 0.27 um from the ring and from
+# the n-tap strip: 39.78 um^2 (at dummies of the latch NMOS's 1.0 um, with
+# the rows of the latches' frame, 48.35 um^2).
 #
 # Poly columns (each as wide as its gates, at least 0.15 um): the buffers'
 # gates (one column, NMOS to PMOS); the tail half's gate, up to a poly bar under
@@ -36,7 +40,7 @@
 # contact is split and its outer part moves out); the input gate up to its pad.
 # Channel levels, from the bottom: y3 the CLK line (li1, across the axis), the
 # input pads and the NMOS dummies' pads, y1 xa, y2 xb (the PMOS dummies' pads
-# on their side's latch-pad level, beyond the latch pad). xa joins its NMOS and
+# at y2 on both sides, beyond xb's ends). xa joins its NMOS and
 # PMOS drains in met1 at y1 and, through an mcon over its PMOS drain, runs on
 # li1 to its own buffer's gate and to the latch gates of side b; xb is its
 # mirror one level up. The outputs rise in met1 from the NMOS to the PMOS
@@ -49,6 +53,8 @@ source [file join [file dirname [info script]] .. .. layout lib.tcl]
 namespace eval sa {
     # contact centre to contact centre of two diffusions 0.27 um apart
     variable split 0.56
+    # p rises in one met1 riser where its NMOS and PMOS contacts lie this close
+    variable straight 0.07
 }
 
 # Place a row: items outward from the contact column at x0, each
@@ -112,14 +118,14 @@ proc sa::on {row n} {
 
 # The placement from the spec's sizes (positions: um from the axis, one side).
 proc sa::plan {S cell} {
-    foreach k {wt win wn wp wpre bwn bwp lt lin ln lp lpre lb} { set $k [spec::value $S cells $cell sizes $k] }
+    foreach k {wt win wn wp wpre bwn bwp lt lin ln lp lpre lb ld} { set $k [spec::value $S cells $cell sizes $k] }
     set wth [expr {$wt / 2.0}]
     # Q's contacts 0.28 um from the axis: the two sides' diffusions 0.27 apart
     set x0 0.28
     set pg1 [chain $x0 [list {c Q} [list g buf $bwp $lb] {c VPWR}]]
     # the second PMOS run, its dummy beside the latch PMOS at the run's open end
     set p2 [list {c p} [list g pre_p $wpre $lpre] {c VPWR} [list g pre_x $wpre $lpre] {c x} [list g latch $wp $lp] {c VPWR} \
-        [list g dummy $wp $lp] {c VPWR}]
+        [list g dummy $wp $ld] {c VPWR}]
     set pg2 [chain 0 $p2]
     # the second PMOS run starts 0.27 um past the first
     set pmin [expr {[dict get $pg1 edge] + 0.27 + 0.145}]
@@ -132,7 +138,7 @@ proc sa::plan {S cell} {
     set delta 0
     for {set tries 0} {$tries < 4} {incr tries} {
         set nr [chain $x0 [list {c Q} [list g B $bwn $lb] {c VGND} [list g T $wth $lt] [list c tail $delta] \
-            [list g I $win $lin] {c p} [list g N $wn $ln] {c x} [list g D $wn $ln] {c VGND}]]
+            [list g I $win $lin] {c p} [list g N $wn $ln] {c x} [list g D $wn $ld] {c VGND}]]
         set nx [gx $nr N]
         # the column over the latch NMOS gate (as wide as the latch PMOS gate):
         # anywhere over its length
@@ -150,13 +156,22 @@ proc sa::plan {S cell} {
     }
     if {$pp + $off > $hi + 1e-9} { error "cells/strongarm/layout.tcl: the latch PMOS cannot be placed over the latch NMOS gate" }
     set pg2 [chain $pp $p2]
+    # the PMOS run drawn in toward the axis, as far as the column allows, until
+    # its edge does not set the ring's width (the NMOS row's edge 0.04 um
+    # further out does: 0.27 um to the ring against the well's 0.18 + 0.13)
+    set pull [expr {[dict get $pg2 edge] - ([dict get $nr edge] - 0.04)}]
+    set pull [snap [expr {min($pull, $pp + $off - $lo, $pp - $pmin)}]]
+    if {$pull > 0} {
+        set pp [expr {$pp - $pull}]
+        set pg2 [chain $pp $p2]
+    }
     if {abs([gx $pg1 buf] - [gx $nr B]) > 1e-9} { error "cells/strongarm/layout.tcl: the buffer gates are not over each other" }
     set pedge [dict get $pg2 edge]
     set nedge [dict get $nr edge]
     dict create x0q $x0 cw $cw nrow $nr prow1 $pg1 prow2 $pg2 delta $delta pn $pn pp $pp \
         xs [gx $pg2 latch] pedge $pedge nedge $nedge \
         wnmax [expr {max($wth, $win, $wn, $bwn)}] wpmax [expr {max($wpre, $wp, $bwp)}] \
-        sizes [dict create wt $wt win $win wn $wn wp $wp wpre $wpre bwn $bwn bwp $bwp lt $lt lin $lin ln $ln lp $lp lpre $lpre lb $lb]
+        sizes [dict create wt $wt win $win wn $wn wp $wp wpre $wpre bwn $bwn bwp $bwp lt $lt lin $lin ln $ln lp $lp lpre $lpre lb $lb ld $ld]
 }
 
 proc sa::draw {S cell} {
@@ -166,7 +181,8 @@ proc sa::draw {S cell} {
     # the ring's inner edge: 0.27 um past the NMOS diffusion, 0.13 um past the
     # n-well (0.18 um round the PMOS diffusion)
     set xd [expr {max($pedge, $nedge - 0.04)}]
-    set rows [L::rows $wnmax $wpmax 3 $xd]
+    # the rows at difftap.3's 0.27 um from the ring and from the n-tap strip
+    set rows [L::rows $wnmax $wpmax 3 $xd 0.27 0.27]
     dict with rows {}
     lassign $levels y3 y1 y2
     set yq [expr {($y3 + $y1) / 2.0}]
@@ -189,7 +205,7 @@ proc sa::draw {S cell} {
     set cin1 [expr {min($hin + 0.135, $xi + $lin / 2.0)}]
     if {$cin1 - $cin0 < 0.15 - 1e-9} { error "cells/strongarm/layout.tcl: no room for the input pads beside the CLK line" }
     # p: NMOS and PMOS contacts
-    set pstraight [expr {abs($pn - $pp) <= 0.05 + 1e-9}]
+    set pstraight [expr {abs($pn - $pp) <= $sa::straight + 1e-9}]
     # x: NMOS contact (the row's end) and the PMOS contact(s)
     set xnx [lindex [lindex [on $nrow x] 0] 0]
     set xmc [lindex [lindex [on $prow2 x] 0] 0]
@@ -284,9 +300,10 @@ proc sa::draw {S cell} {
         # the dummies beside the latch devices, gates tied off: the NMOS one's
         # gate rises (at its outer end) to a pad at y3 whose li1 runs to its far
         # VGND contact (strapped to the rail as every VGND contact); the PMOS
-        # one's gate falls to a pad on this side's latch-pad level (0.21 um of
-        # poly and 0.17 um of li1 past that pad), its li1 up to its far VPWR
-        # contact
+        # one's gate falls to a pad at y2 on both sides, clear of the NMOS
+        # dummy's pad at y3 under it (side a: 0.21 um of poly and 0.17 um of
+        # li1 past its latch pad, where xb ends; side b: past the end of its
+        # own xb line), its li1 up to its far VPWR contact
         lassign [dict get $ng D] xdn wdn ldn
         set xgc [lindex [lindex [on $nrow VGND] end] 0]
         set dcw [expr {min(0.27, $ldn)}]
@@ -297,7 +314,7 @@ proc sa::draw {S cell} {
         L::rect li1 [expr {$s * ($xgc - 0.085)}] $yn [expr {$s * ($xgc + 0.085)}] [expr {$y3 + 0.085}]
         lassign [dict get $pg dummy] xdp wdp ldp
         set xvc [lindex [lindex [on $prow2 VPWR] end] 0]
-        set yoth [expr {$side eq "a" ? $y2 : $y1}]
+        set yoth $y2
         set xdpad [expr {max($xdp, $xs + 0.5)}]
         L::rect poly [expr {$s * ($xdp - $ldp / 2.0)}] $yoth [expr {$s * ($xdp + $ldp / 2.0)}] [expr {$yp - $wdp / 2.0}]
         L::polycon [expr {$s * $xdpad}] $yoth
@@ -337,13 +354,15 @@ proc sa::draw {S cell} {
             && $xv - 0.16 >= $x0q + 0.115 + 0.14 - 1e-9} {
         dict set geo in_via_x $xv
     }
-    # the W faults grow the PMOS run of side b that holds its latch PMOS; the L
-    # faults the latch PMOS of side b (lgate) or its latch NMOS (ngate)
-    foreach r [dict get $prow2 runs] {
+    # the W faults grow the NMOS run of side b that holds its latch NMOS, on
+    # its top edge (the channel above it has room; the PMOS row lies at the
+    # n-tap strip's 0.27 um); the L faults the latch PMOS of side b (lgate) or
+    # its latch NMOS (ngate)
+    foreach r [dict get $nrow runs] {
         lassign $r rx0 rx1 rw rg
-        if {"latch" in $rg} {
-            dict set geo wrun [dict create type p w $rw top [expr {$yp + $rw / 2.0}] x0 $rx0 x1 $rx1 \
-                gates [lmap g $rg { list [lindex [dict get $pg $g] 0] [lindex [dict get $pg $g] 2] }]]
+        if {"N" in $rg} {
+            dict set geo wrun [dict create type n w $rw top [expr {$yn + $rw / 2.0}] x0 $rx0 x1 $rx1 \
+                gates [lmap g $rg { list [lindex [dict get $ng $g] 0] [lindex [dict get $ng $g] 2] }]]
         }
     }
     lassign [dict get $pg latch] lx lw ll

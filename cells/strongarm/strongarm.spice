@@ -15,8 +15,9 @@
 * precharge, lb output buffers). The layout (cells/strongarm/layout.tcl) draws
 * a dummy device (gate tied off) beside each regenerating device where it ends
 * its diffusion run: the latch NMOS (sharing its drain xa/xb) and the latch
-* PMOS (sharing its source VPWR), each at that device's W and L; they are the
-* XD lines at the end. Every device here is one that is drawn.
+* PMOS (sharing its source VPWR), each at that device's W and the dummies' gate
+* length ld; they are the XD lines at the end. Every device here is one that is
+* drawn.
 .subckt rastab_sa CLK INA INB Q QN VPWR VGND
 * the tail is drawn as two halves of W/2 in the layout (in parallel)
 XT   tail CLK  VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wt} L={sa_lt} ad={sa_wt*0.29} as={sa_wt*0.29} pd={2*sa_wt+0.58} ps={2*sa_wt+0.58}
@@ -39,8 +40,8 @@ XPQN QN   xb   VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_bwp} L={sa_lb} ad={sa_bwp
 XNQN QN   xb   VGND VGND sky130_fd_pr__nfet_01v8 W={sa_bwn} L={sa_lb} ad={sa_bwn*0.29} as={sa_bwn*0.29} pd={2*sa_bwn+0.58} ps={2*sa_bwn+0.58}
 * dummy devices of the layout (gates tied off, always off): beside the latch
 * NMOS on xa/xb (far side VGND), beside the latch PMOS on VPWR
-XDNA xa   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ln} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
-XDNB xb   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ln} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
-XDPA VPWR VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wp} L={sa_lp} ad={sa_wp*0.29} as={sa_wp*0.29} pd={2*sa_wp+0.58} ps={2*sa_wp+0.58}
-XDPB VPWR VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wp} L={sa_lp} ad={sa_wp*0.29} as={sa_wp*0.29} pd={2*sa_wp+0.58} ps={2*sa_wp+0.58}
+XDNA xa   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ld} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
+XDNB xb   VGND VGND VGND sky130_fd_pr__nfet_01v8 W={sa_wn} L={sa_ld} ad={sa_wn*0.29} as={sa_wn*0.29} pd={2*sa_wn+0.58} ps={2*sa_wn+0.58}
+XDPA VPWR VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wp} L={sa_ld} ad={sa_wp*0.29} as={sa_wp*0.29} pd={2*sa_wp+0.58} ps={2*sa_wp+0.58}
+XDPB VPWR VPWR VPWR VPWR sky130_fd_pr__pfet_01v8 W={sa_wp} L={sa_ld} ad={sa_wp*0.29} as={sa_wp*0.29} pd={2*sa_wp+0.58} ps={2*sa_wp+0.58}
 .ends rastab_sa

@@ -166,6 +166,8 @@ set cases {
                         {{leakage ext tt/27 NONE}}
   leakage_zero          {{bank tt/27 leak_static 0}}
                         {{leakage sch tt/27 NONE}}
+  leakage_running_nan   {{bank tt/27 i_en_low_running NaN} {bankx tt/27 i_en_low_running {"garbled"}}}
+                        {{leakage sch tt/27 PASS} {leakage ext tt/27 PASS}}
   startup_zero          {{bank ss/125 startup_cycles 0}}
                         {{startup sch * NONE}}
   startup_fraction      {{bank tt/27 startup_cycles 2.5}}

@@ -11,8 +11,9 @@
 #      reach 0.25 um past the gate, poly.7), and the devices of a row share
 #      their diffusion where their widths are equal, so a whole diffusion run
 #      grows on its top edge, with every gate's end cap on it: the run of the
-#      four feedback and input PMOS of a latch (W = wp), or the b side's run of
-#      the StrongARM's precharge and latch PMOS (W = wpre = wp).
+#      four feedback and input PMOS of a latch (W = wp), or the b side's NMOS
+#      run of the StrongARM, from its buffer to the dummy beside its latch NMOS
+#      (W = wn = win = bwn = wt/2).
 # The new size is the grid step (5 nm) nearest netgen's tolerance of the kit's
 # setup (1 % of W or L) on the side `side`: "past" the smallest step over it,
 # "inside" the largest step under it. Where 1 % of W is under one grid step

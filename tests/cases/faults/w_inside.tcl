@@ -1,5 +1,5 @@
 # DELIBERATE TEST BUG -- a planted fault for rastab's sign-off gates, never part of the product.
-# It redraws the PMOS of one diffusion run of the cell (resize_common.tcl) in
+# It redraws the devices of one diffusion run of the cell (resize_common.tcl) in
 # the layout only, the netlist unchanged, at W one 5 nm grid step inside
 # netgen's 1 % tolerance (1.31 um for 1.30 um in the NOR latch, 0.845 for 0.84
 # in the NAND latch), the control beside w_past.tcl: DRC and LVS must both

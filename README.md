@@ -60,16 +60,17 @@ Three attempts on the rows not met and the analysis behind them are in `docs/att
   0.99 bit at all three CI corners (0.975 at tt/27, 0.987 at ss/125, 0.843 at ss/-40;
   docs/datasheet.md) and at five of the nine corners of the full run, lowest at ff/-40 (0.969;
   docs/entropy.md).
-- The sizing study (`docs/sensitivity.md`, made by `tclsh bench/sensitivity_study.tcl` before this
-  tree's first commit and not remade since; it judged tt/27 and ff/-40 C only, not each cell's worst
-  corner, see its correction) finds the latches' MNR hardly moving with their sizes and the
-  StrongARM's falling to about 4 with long input and latch gates: the direction that can close the
-  rows, at a lower energy per evaluation and in two rows of devices.
+- The sizing study (`docs/sensitivity.md`, `tclsh bench/sensitivity_study.tcl`, its command at its
+  head: linear response at tt/27 C and each cell's worst corner of the full run) finds the latches'
+  MNR hardly moving with their sizes (NOR 12.4 to 9.8 at tt/27 C) and the StrongARM's at 4.2 to 6.8
+  over seven sizings with long input or latch gates (19.6 at the old short-gate one), held against the full run's Monte Carlo at four
+  corners.
 - The StrongARM is now drawn at those long gates (input pair 0.42/0.5 um, latch NMOS 0.42/1.0 um):
-  MNR 4.9 at tt/27 C and 5.4 at ff/-40 C in the full form's Monte Carlo and probit (7.6 in the CI
-  form's 40 samples; 27.3 at the earlier sizing), 77.5 fJ per evaluation
-  with its clock pin, 48.35 um^2 with its dummies (`make`; docs/attempts.md, attempt 4). The
-  datasheet's figures now pick it over the NOR latch; the bank is still the NOR's.
+  MNR 4.7 to 5.4 over the nine corners of its full form's Monte Carlo and probit (4.9 at tt/27 C,
+  5.4 at ff/-40 C, its worst corner; 27.3 at the earlier sizing), so 36 to 41 cells by the spec's
+  criterion; 72.9 to 91.0 fJ per evaluation with its clock pin (77.5 at tt/27 C); 39.78 um^2 with
+  its dummies and guard ring (docs/attempts.md, attempt 5, names each command). The datasheet's
+  figures pick it over the NOR latch; the bank is still the NOR's.
 
 How the noise is modelled (bench/noise.tcl): one Gaussian current source per device, its density
 from `.noise` of that device at its bias along the release of the mismatch-free cell (every 10 ps),

@@ -106,7 +106,86 @@ the latch PMOS's size beside each latch PMOS.
 
 Not done in this attempt: the sizing study's new variants (bench/sensitivity_study.tcl lists
 them), the full form at the seven other corners (so the worst corner is not known: ff/-40 C is the
-worst of the two run), and a sizing that meets the MNR and energy targets.
+worst of the two run), and a sizing that meets the MNR and energy targets. Attempt 5 takes up the
+area, the nine corners and the study.
+
+## Attempt 5: the StrongARM within 40 um^2, its nine corners and its sizing study
+
+The dummies beside the latch devices are now as wide as the device beside them at the shortest gate
+(spec cells.sa.sizes.ld = 0.15 um), so that every regenerating gate still has a gate on either side;
+the PMOS run is drawn in toward the axis as far as the latch column allows, and the rows lie at
+difftap.3's 0.27 um from the guard ring and from the n-tap strip (the latches keep their frame).
+
+- Area (`make layout`, KLayout box of the GDS): 39.78 um^2, under the 40 um^2 row (48.35 um^2 in
+  attempt 4). DRC zero in Magic (drawing and GDS) and KLayout, LVS with pins and sizes.
+- Extracted, mismatch-free balance skew (`make layout`): 201 fs at tt/27 C (1.090 ps in attempt 4):
+  the PMOS dummies' gate pads now lie at one level on both sides.
+- The full form at all nine corners, 500 Monte Carlo samples and 840 noisy evaluations each
+  (`tclsh bench/characterize.tcl -one "sa C T" -form full`, one process per corner, in a run folder
+  holding this commit's tree; the entropy model on its results, `tclsh bench/entropy.tcl -form full`
+  in the same folder):
+
+| corner | Sigma (ps) | sigma_n (fs) | MNR (95 %) | N required (99 % of banks: resampled / Gaussian) |
+|---|---|---|---|---|
+| tt/27 | 4.120 | 847 | 4.9 (4.1..5.8) | 31 / 37 |
+| tt/-40 | 3.479 | 682 | 5.1 (4.3..6.1) | 35 / 39 |
+| tt/125 | 5.422 | 1043 | 5.2 (4.4..6.2) | 33 / 39 |
+| ss/27 | 3.568 | 759 | 4.7 (3.9..5.6) | 31 / 36 |
+| ss/-40 | 3.098 | 629 | 4.9 (4.1..5.9) | 34 / 37 |
+| ss/125 | 4.572 | 955 | 4.8 (4.0..5.7) | 30 / 36 |
+| ff/27 | 4.769 | 918 | 5.2 (4.4..6.2) | 34 / 39 |
+| ff/-40 | 3.911 | 725 | 5.4 (4.5..6.4) | 34 / 41 |
+| ff/125 | 6.370 | 1257 | 5.1 (4.3..6.0) | 34 / 39 |
+
+  The worst corner is ff/-40 C (MNR 5.4); by the spec's criterion the StrongARM needs at most 41
+  cells (ff/-40), under the 64 of the bank_size row, where the NOR latch needs 90 to 144. The
+  Shapiro-Wilk p of the balance skews is 0.66 to 0.85. At tt/27 C the same run's linear response
+  gives Sigma 4.490 ps, sigma_n 938 fs, MNR 4.79, within the Monte Carlo's interval.
+- Energy per evaluation with the clock pin's driver and resolution after release (`tclsh
+  bench/nominal.tcl -corner C -temp T`, knob +-10 ps equivalent, the first cycle's energy and the
+  latest of four resolutions):
+
+| corner | supply + clock pin (fJ) | resolution (ps) |
+|---|---|---|
+| tt/27 | 59.3 + 18.2 = 77.5 | 778 |
+| tt/-40 | 55.8 + 17.7 = 73.5 | 763 |
+| tt/125 | 67.1 + 18.9 = 86.0 | 815 |
+| ss/27 | 58.3 + 17.6 = 75.9 | 940 |
+| ss/-40 | 55.9 + 17.0 = 72.9 | 922 |
+| ss/125 | 64.0 + 18.2 = 82.2 | 963 |
+| ff/27 | 61.3 + 18.6 = 79.9 | 647 |
+| ff/-40 | 56.4 + 18.1 = 74.5 | 620 |
+| ff/125 | 71.7 + 19.3 = 91.0 | 696 |
+
+  The slowest, 963 ps at ss/125 (922 ps at ss/-40), leaves about 4 ns of the 5 ns evaluation half
+  period for the XOR tree and the flop's setup.
+- The design targets of the StrongARM issue are still missed: MNR 4.9 at tt/27 C (target 4) and 5.4
+  at the worst corner (target 4.5); 77.5 fJ at tt/27 C (target 70).
+- Extracted (R+C) cell at tt/27 C, CI form (`RASTAB_SPEC=build/layout/spec_extracted.tcl tclsh
+  bench/characterize.tcl -one 'sa tt 27' -form ci -view extracted`, 40 samples, in a build folder
+  of its own after `make layout`): Sigma 4.423 ps, mean +1.048 ps, sigma_n 406 fs, MNR 10.9 (6.1 to
+  20.3), against the schematic's CI-form 4.207 ps, 554 fs and 7.6. The wiring capacitance on xa, xb,
+  pa and pb lowers the noise more than the offset: the extracted cell's MNR is higher, so its N
+  grows. It is not yet in `make` (the CI form extracts the bank's cell only), and 40 samples leave
+  it loose; a full-form run of the extracted StrongARM is the next measurement. Energy extracted:
+  87.1 + 29.0 fJ (`make datasheet`).
+- The sizing study (docs/sensitivity.md; its command is at its head), linear response at tt/27 and
+  ff/-40 C, the worst corner of the full run; the spec's sizing also at tt/-40 and ss/-40, and there
+  held against the full run's Monte Carlo and probit (MNR 4.79 against 4.87 at tt/27, 5.11 against
+  5.39 at ff/-40, each inside the Monte Carlo's interval). Eight StrongARM sizings: the spec's
+  (MNR 4.79 / 5.11, 77.5 fJ, 39.78 um^2), the issue's with one 0.42 um tail (4.71 / 5.15, 73.9 fJ;
+  its drawing splits the tail into two 0.21 um halves, under the models' smallest width, so its
+  49.66 um^2 is no usable cell), the old sizing (19.6 / 23.3), latch NMOS 1.5 um long (6.19 / 5.96:
+  it resolves later and its latch PMOS weigh more), input pair 1.0 um (4.50 / 4.85 at 91.0 fJ and
+  44.19 um^2), input pair 0.15 um (6.37 / 6.77 at 68.5 fJ and 36.69 um^2), latch PMOS 0.3 um long
+  (4.21 at tt/27 C, 80.9 fJ, 39.78 um^2; its ff/-40 run was stopped unfinished and is not in the
+  study) and latch NMOS 0.84 um wide (5.19 / 5.18 at 93.0 fJ, 48.98 um^2). By N x energy at the
+  worst corner the spec's sizing (3.02 pJ) is beaten only by the issue's tail of 0.42 um (2.88 pJ),
+  which cannot be drawn as two mirrored halves at a width the models cover; the latch PMOS at 0.3 um
+  (2.51 pJ from tt/27 C alone) is the one step the study points to: the latch PMOS carry the largest
+  offset share (44.8 mV at the inputs, against 34.7 of the latch NMOS and 25.0 of the input pair).
+  That is the spec's sizing kept for this commit, and the latch PMOS at 0.3 um is the next attempt,
+  with its worst corner and its full form.
 
 ## Where this leaves the rows
 

@@ -21,7 +21,7 @@ the model says nothing of how far beyond it the N lies.
 
 | figure | NOR SR latch | NAND SR latch | StrongARM latch harvester |
 |---|---|---|---|
-| balance skew, Monte Carlo mean (ps) | 0.227 | -0.283 | 0.757 |
+| balance skew, Monte Carlo mean (ps) | 0.227 | -0.283 | 0.756 |
 | balance skew spread Sigma, schematic (ps) | 2.353 | 2.692 | 4.207 |
 | Sigma, extracted cell (ps) | 2.872 | - | - |
 | noise skew sigma_n, schematic (fs) | 159 | 112 | 554 |
@@ -34,15 +34,15 @@ the model says nothing of how far beyond it the N lies.
 | N for 99 % of banks at 0.99 bit (resampled / Gaussian) | 135 / 117 | 88 / > 160 | 50 / 59 |
 | N needed (yield99), worst CI corner | > 160 (ss/-40) | > 160 (tt/27) | 59 (tt/27) |
 | supply energy per evaluation, one cell, schematic (fJ) | 50.5 | 49.6 | 59.3 |
-| supply energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 87.3 |
+| supply energy per evaluation, one cell, extracted (fJ) | 70.0 | 67.8 | 87.1 |
 | energy of the input pins' drivers per evaluation, schematic (fJ; the clock pin, or S and R) | 14.9 | 15.1 | 18.2 |
 | energy of the input pins' drivers per evaluation, extracted (fJ) | 20.8 | 20.9 | 29.0 |
 | bank supply current at N = 64, schematic (uA) | 325 | 322 | 353 |
 | energy per output bit at N = 64, schematic (pJ) | 5.86 | 5.8 | 6.35 |
-| cell area (um^2) | 38.79 | 38.09 | 48.35 |
-| bank leakage at N = 64, enable low, clock stopped (nA) | 46.32 | 64.48 | 4.2 |
+| cell area (um^2) | 38.79 | 38.09 | 39.78 |
+| bank leakage at N = 64, enable low, clock stopped (nA) | 46.32 | 64.48 | 4.21 |
 | first valid bit after enable (cycles) | 1 | 1 | 1 |
-| extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 1090 |
+| extracted cell, mismatch-free balance skew (fs) | 176 | -168 | 201 |
 
 StrongARM time figures are its input offset and noise converted with dv t_edge / VDD (docs/hand_analysis.md).
 
