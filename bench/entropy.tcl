@@ -44,7 +44,6 @@ proc entropy::read_table {odir} {
     return $d
 }
 
-
 proc entropy::report {S form d xor out} {
     set odir [ng::build_dir entropy $form]
     set imgdir [file join $spec::root docs img]
@@ -66,14 +65,15 @@ proc entropy::report {S form d xor out} {
     foreach key [lsort [dict keys $d]] {
         lassign $key c corner temp
         set e [dict get $d $key]
-        set nm [dict get $e nmax]
+        # every N as the model prints it ("> nmax" when not reached)
+        set ns [lmap k {N_closed N_closed_hi N_closed_lo N_mean N_gauss N_yield99 N_yield99_gauss N_req} {
+            spec::ncells [dict get $e $k] [dict get $e nmax]
+        }]
         set rfile [file join [ng::build_dir results $form] ${c}_${corner}_$temp.tcl]
         set fh [open $rfile]; set r [read $fh]; close $fh
         lappend L [format "| %s | %s/%s | %.1f | %.0f %% | %s (%s..%s) | %s / %s | %s / %s | **%s** | %.3f%s | %.4f (%.1f, %.4f) |" \
             $c $corner $temp [dict get $r mnr] [expr {100 * [dict get $e det_frac]}] \
-            [spec::ncells [dict get $e N_closed] $nm] [spec::ncells [dict get $e N_closed_hi] $nm] [spec::ncells [dict get $e N_closed_lo] $nm] \
-            [spec::ncells [dict get $e N_mean] $nm] [spec::ncells [dict get $e N_gauss] $nm] \
-            [spec::ncells [dict get $e N_yield99] $nm] [spec::ncells [dict get $e N_yield99_gauss] $nm] [spec::ncells [dict get $e N_req] $nm] \
+            {*}$ns \
             [dict get $e closed_vs_recompute_max] [expr {[dict get $e disagree] ? " (disagree)" : ""}] \
             [dict get $e fit_r] [dict get $e fit_mnr_eff] [dict get $e fit_rms]]
     }

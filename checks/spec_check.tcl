@@ -281,8 +281,8 @@ proc sc::entropy_figure {view ct e N what} {
 # N_req, "> nmax" when not reached within its nmax (-1), "" when absent.
 proc sc::n_req {e} {
     set n [num $e N_req]
-    set m [num $e nmax]
     if {$n ne "-1"} { return $n }
+    set m [num $e nmax]
     # (a figure is returned as it stands, never through expr: a NaN would stop it)
     return [expr {[string is integer -strict $m] ? [spec::ncells $n $m] : ""}]
 }

@@ -32,7 +32,6 @@ proc spec::die {file key msg} {
 
 proc spec::is_number {x} { string is double -strict $x }
 
-# Read the file, drop comment lines, parse as a dict.
 # A text with its comment lines (first non-blank character #) removed.
 proc spec::uncomment {text} {
     join [lmap line [split $text \n] { expr {[regexp {^\s*#} $line] ? [continue] : $line} }] \n
@@ -46,6 +45,7 @@ proc spec::ncells {n nmax} {
     return $n
 }
 
+# Read the file, drop comment lines, parse as a dict.
 proc spec::read_dict {file} {
     if {![file readable $file]} { die $file (file) "cannot read the spec file" }
     set fh [open $file]
